@@ -1,0 +1,51 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG = signoff/kuriq.toml
+RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
+
+.PHONY: all gmid rtl timing test phase trim signoff check clean
+
+all: rtl timing
+
+gmid:
+	$(PYTHON) scripts/gmid.py --out build/gmid
+
+rtl: build/rtl/kuriq_cosim.vvp build/rtl/kuriq_cosim_short.vvp
+
+build/rtl/kuriq_cosim.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s kuriq_cosim $(RTL)
+
+build/rtl/kuriq_cosim_short.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -DKURIQ_SHORT_WAKE -o $@ -s kuriq_cosim $(RTL)
+
+timing: benches/timing.inc
+
+benches/timing.inc: rtl/kuriq_pkg.sv scripts/timing.py
+	$(PYTHON) scripts/timing.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# four phases at typical: I, Q, phase and error of each
+phase: rtl timing
+	$(SIGNOFF) sim $(CONFIG) phase --corner tt --out build/phase
+
+trim: rtl timing
+	$(PYTHON) scripts/trim.py --out build/trim
+
+signoff: rtl timing
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# the test command: measurement-code tests, then the whole sign-off
+check: rtl timing
+	$(PYTHON) -m pytest -q tests
+	mkdir -p build
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
