@@ -24,6 +24,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TRIM = ROOT / "kuriq" / "trim.toml"
 TIMING = ROOT / "benches" / "timing.inc"
 
+# conversion clock period, from the corner
+PERIOD = float(os.environ.get("SIGNOFF_CONVERSION_PERIOD", "10e-9"))
 # codes are read this long after DONE rises
 READ_DELAY = 10e-9
 # a logic level closer than this share of vdd to mid-rail is undecided
@@ -179,10 +181,18 @@ def trim_offset(path=None):
         raise MeasureError(f"{path}: no offset_deg: {error}") from None
 
 
+def ramp_steps():
+    """Cycles from EMIT falling to the RAMP step of each conversion, from the package's counts."""
+    counts = timing()
+    try:
+        first = counts["seq_hold"] + counts["seq_convert"] - counts["seq_ramp"]
+        return [first, first + counts["seq_convert"]]
+    except KeyError as error:
+        raise MeasureError(f"the timing include has no {error}") from None
+
+
 def read_channel(folder, name, vdd):
-    ramp = timing()
-    steps = [ramp["ramp_i_cycles"], ramp["ramp_q_cycles"]]
-    return codes(channel(read_waveform(pathlib.Path(folder) / name)), vdd, steps, ramp["cycle"])
+    return codes(channel(read_waveform(pathlib.Path(folder) / name)), vdd, ramp_steps(), PERIOD)
 
 
 def report(label, i_code, q_code, applied, offset):

@@ -10,10 +10,11 @@ import tempfile
 
 import numpy
 
-LENGTHS = [0.15, 0.25, 0.5, 1, 2, 4, 8]
+LENGTHS = {"nfet_01v8": [0.15, 0.25, 0.5, 1, 2, 4, 8], "pfet_01v8": [0.15, 0.25, 0.5, 1, 2, 4, 8],
+           "pfet_01v8_lvt": [0.35, 0.5, 1, 2, 4, 8], "nfet_03v3_nvt": [0.5]}
 WIDTH = 10
 CORNERS = {"tt": 27, "ss": 0, "ff": 70}
-DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1}
+DEVICES = {"nfet_01v8": 1, "pfet_01v8": -1, "pfet_01v8_lvt": -1, "nfet_03v3_nvt": 1}
 COLUMNS = ["gm", "gds", "id", "vth", "cgg"]
 
 
@@ -23,10 +24,10 @@ def deck(device, sign, corner, temp, vds, library):
              f".temp {temp}",
              f"vd d 0 {sign * vds}",
              "vg g 0 0"]
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(LENGTHS[device]):
         lines.append(f"xm{index} d g 0 0 sky130_fd_pr__{device} W={WIDTH} L={length} nf=1 "
                      f"ad={WIDTH * 0.29} as={WIDTH * 0.29} pd={2 * WIDTH + 0.58} ps={2 * WIDTH + 0.58}")
-    probes = [f"@m.xm{index}.msky130_fd_pr__{device}[{column}]" for index in range(len(LENGTHS)) for column in COLUMNS]
+    probes = [f"@m.xm{index}.msky130_fd_pr__{device}[{column}]" for index in range(len(LENGTHS[device])) for column in COLUMNS]
     lines += [".control", "set num_threads=1", "save " + " ".join(probes),
               f"dc vg 0 {sign * 1.8} {sign * 0.01}",
               "set wr_singlescale", "set wr_vecnames",
@@ -45,7 +46,7 @@ def sweep(device, sign, corner, temp, vds, library):
         data = numpy.loadtxt(table, skiprows=1)
     vgs = numpy.abs(data[:, 0])
     rows = []
-    for index, length in enumerate(LENGTHS):
+    for index, length in enumerate(LENGTHS[device]):
         gm, gds, current, vth, cgg = (numpy.abs(data[:, 1 + index * len(COLUMNS) + k]) for k in range(len(COLUMNS)))
         keep = current > 1e-13
         gm_id = gm[keep] / current[keep]

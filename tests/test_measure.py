@@ -87,7 +87,7 @@ def test_missing_trim_fails(tmp_path, capsys, monkeypatch):
 
 def test_ramp_out_of_step_fails(tmp_path, capsys, monkeypatch):
     moved = tmp_path / "timing.inc"
-    moved.write_text(".param cycle=10e-9\n.param ramp_i_cycles=17\n.param ramp_q_cycles=153\n")
+    moved.write_text(".param seq_hold = 9\n.param seq_convert = 136\n.param seq_ramp = 128\n")
     monkeypatch.setattr(measure, "TIMING", moved)
     status, _, error = run(capsys, "phase", one_channel(tmp_path, "phase_30.txt"), 30)
     assert status == 1

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and by hand
+calculation, and a second review of the plan and the specification added four
+cases. Each row gives the failing case, its severity, the fix taken or the reason
+for none, and the test or run that covers it. A run that has not been made yet
+says so.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The light is delayed by phi against CLK1, so the I mixer current falls with
+       cos(phi) and the Q mixer current rises with sin(phi). With one count sign
+       for both, atan2 returns -phi and the untrimmed errors alternate by 180 deg.
+     - blocks
+     - I = 64 - N and Q = N - 64 in the sequencer package. The benches, the
+       measurement code and the case generator use the same convention.
+     - Measurement-code tests (four quadrants, flipped sign, swapped I and Q).
+       Phase rows, whose untrimmed error is printed for each phase.
+   * - 2
+     - Memories written with X at the diode voltage of M2 and read at VMID give
+       0.3 to 0.5 nA common to I and Q through the low-pass output resistance.
+     - blocks
+     - A sampling amplifier for each channel holds X at RAMP while a branch is
+       written. The low-pass output is cascoded.
+     - ``memory_readback`` (written on the sequence's timing, read at VMID and
+       VMID +/- 256 mV). ``loop_phase_margin`` for the amplifier loops.
+   * - 3
+     - Convert Q starts with the comparator already in the ramp-above state, so a
+       count to the first edge gives Q = -64. The comparator latency was not
+       subtracted, and the input range was not met at 1.62 V.
+     - blocks
+     - The count is armed after two cycles with the input above the ramp and
+       stops at the rising crossing. The latency is subtracted in the package.
+     - Phase rows. The sequencer bench with its comparator cases is not built yet
+       and is listed in ``signoff/pending``.
+   * - 4
+     - Switch hand-overs on one clock edge overlap by 10 to 50 ps and store 0.3 to
+       1.5 nA.
+     - blocks
+     - One idle cycle at every hand-over, set in the package. RAMP steps one cycle
+       after the mux closes.
+     - Phase rows at every corner. The sequencer bench that asserts no overlap is
+       not built yet.
+   * - 5
+     - Four 40-cycle samples cannot store to 0.1 %, and M3 starts from an unknown
+       gate after power-down.
+     - blocks
+     - Amplifier-held sampling, coarse 40 and fine 60 cycles repeated, M3 preset
+       during wake, complementary switches with dummies.
+     - ``memory_readback`` at every corner.
+   * - 6
+     - VGB taken from a filtered 250 nA replica gate is about 140 kohm, so the EMIT
+       step leaves a coupling tail of 2.3 nA at typical.
+     - blocks
+     - VGB is driven by a follower inside the replica loop, and VSIG is held at
+       VGB with PD high and early in the wake step.
+     - ``wakeup``, ``loop_phase_margin``. The dark run is not made yet.
+   * - 7
+     - The clock enters at the mixer source, so the clock factor is 40 mV / UT and
+       the signal is 23 % larger than planned.
+     - degrades
+     - Gain recomputed and the amplitude budgeted at the comparator.
+     - The phase bench prints the amplitude in LSB at every corner.
+   * - 8
+     - The common-offset line of the phase budget was smaller than the plan's own
+       block limits.
+     - blocks
+     - Budget rebuilt line by line. A third ramp is not taken, because the
+       specification fixes two ramps.
+     - Phase rows. The dark run is not made yet.
+   * - 9
+     - A 130 MHz TIA with the photodiode load needs 2.1 to 3.7 mS, which 90 uA
+       cannot give.
+     - degrades
+     - TIA at 150 to 250 uA, total budget 325 uA.
+     - ``tia_phase_margin`` (also prints bandwidth and 20 MHz phase),
+       ``active_current``.
+   * - 10
+     - 20 MHz rejection at ff_hot is 62 dB against the 70 dB needed.
+     - degrades
+     - The fine sampling loop adds the missing rejection. The low-pass stays near
+       2.5 MHz.
+     - ``memory`` bench prints the stored 20 MHz residue at every corner.
+   * - 11
+     - No run measured a measurement that starts at PD falling.
+     - degrades
+     - The ``wakeup`` bench runs a whole measurement from PD falling at ss_cold
+       against one that starts awake. The short wake is a package parameter that
+       only benches use.
+     - ``wakeup_time``.
+   * - 12
+     - A row with samples and no corners could be read as running at every corner.
+     - checked
+     - The mismatch row names its corner.
+     - A whole sign-off run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Noise present at the closing edge of the last fine sample is frozen in the
+       memory and integrated as signal. Transient runs are silent, so no row shows
+       it.
+     - degrades
+     - See the noise estimate in the datasheet.
+     - An estimate from ``.noise``, not a row.
+   * - 14
+     - After a measurement at ff_hot, PD rising leaves VGB charged, and both mixers
+       keep drawing current. A bench that starts with PD high cannot show it.
+     - blocks
+     - VGB and the replica loop's inner node are pulled to VSS while PD is high.
+     - ``powerdown``, which raises PD in the middle of an integration.
+   * - 15
+     - RAMP has no timing reference on a pin. PD is asynchronous, so a user
+       counting from PD falling can be a cycle off, which costs 2 deg or more.
+     - degrades
+     - RAMP steps are specified as CLKC counts from EMIT falling. The sequencer
+       releases its reset through a two-flip-flop synchroniser. The measurement
+       code fails a run whose RAMP steps are not where the package puts them.
+     - Measurement-code test with a ramp one cycle late. Every phase run.
+   * - 16
+     - The memory stores the supply ripple present at one instant, so one ripple
+       phase can hide the error.
+     - degrades
+     - The ``ripple`` bench runs four ripple phases 45 deg apart, referred to the
+       closing edge of the last fine sample, and reports the largest shift.
+     - ``ripple_shift``.
