@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/kuriq.toml
 RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
 
-.PHONY: all gmid rtl timing test phase trim signoff check clean
+.PHONY: all gmid rtl timing test phase noise trim signoff check clean
 
 all: rtl timing
 
@@ -31,6 +31,10 @@ test:
 # four phases at typical: I, Q, phase and error of each
 phase: rtl timing
 	$(SIGNOFF) sim $(CONFIG) phase --corner tt --out build/phase
+
+# front-end noise estimate from .noise, sampled and integrated as the memory does
+noise:
+	$(SIGNOFF) sim $(CONFIG) noise_frontend --corner tt,ss_cold,ff_hot --out build/noise
 
 trim: rtl timing
 	$(PYTHON) scripts/trim.py --out build/trim

@@ -14,16 +14,18 @@ vclkc clkc 0 pulse(0 {vdd} {conversion_period / 2 - 0.1n} 0.2n 0.2n {conversion_
 xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1 q0 channel
 + phase={phase} background={background} ramp_i={t_ramp_i_step_short} ramp_q={t_ramp_q_step_short}
 
-.tran 1n {t_done_short + 30 * conversion_period} 0 0.25n
+.tran 1n {t_done_short + 30 * conversion_period} 0 1n
 .meas tran supply_avg avg i(vdda) from={t_ready_short} to={t_ramp_q_return_short}
 .meas tran supply_ua param='-supply_avg * 1e6'
 
+.save v(done) v(emit) v(ramp) v(i6) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdda)
+
 .control
-save v(done) v(emit) v(ramp) v(i6) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdda)
 run
 linearize v(done) v(emit) v(ramp) v(i6) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(done) v(emit) v(ramp) v(i6) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
+quit
 .endc
 .end

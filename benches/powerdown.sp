@@ -15,14 +15,17 @@ vclkc clkc 0 pulse(0 {vdd} {conversion_period / 2 - 0.1n} 0.2n 0.2n {conversion_
 xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1 q0 channel
 + phase={phase} background={background} ramp_i={t_ramp_i_step_short} ramp_q={t_ramp_q_step_short}
 
-.tran 1n {pd_rise + 4u} 0 0.5n
+.tran 1n {pd_rise + 4u} 0 1n
 .meas tran active_avg avg i(vdda) from={pd_rise - 200n} to={pd_rise}
 .meas tran active_ua param='-active_avg * 1e6'
 .meas tran down_avg avg i(vdda) from={pd_rise + 3u} to={pd_rise + 4u}
 .meas tran current_na param='-down_avg * 1e9'
 
+.save i(vdda) emit done
+
 .control
-save i(vdda) emit done
 run
+quit
 .endc
+
 .end

@@ -44,10 +44,11 @@ xr3 r3_vdd r3_vdd clkc pd r3_emit r3_done r3_ramp r3_i6 r3_i5 r3_i4 r3_i3 r3_i2 
 + r3_q6 r3_q5 r3_q4 r3_q3 r3_q2 r3_q1 r3_q0 channel
 + phase={phase} background={background} ramp_i={t_ramp_i_step_short} ramp_q={t_ramp_q_step_short}
 
-.tran 1n {t_done_short + 30 * conversion_period} 0 0.25n
+.tran 1n {t_done_short + 30 * conversion_period} 0 1n
+
+.save clean_done clean_emit clean_ramp clean_i6 clean_i5 clean_i4 clean_i3 clean_i2 clean_i1 clean_i0 clean_q6 clean_q5 clean_q4 clean_q3 clean_q2 clean_q1 clean_q0 r0_done r0_emit r0_ramp r0_i6 r0_i5 r0_i4 r0_i3 r0_i2 r0_i1 r0_i0 r0_q6 r0_q5 r0_q4 r0_q3 r0_q2 r0_q1 r0_q0 r1_done r1_emit r1_ramp r1_i6 r1_i5 r1_i4 r1_i3 r1_i2 r1_i1 r1_i0 r1_q6 r1_q5 r1_q4 r1_q3 r1_q2 r1_q1 r1_q0 r2_done r2_emit r2_ramp r2_i6 r2_i5 r2_i4 r2_i3 r2_i2 r2_i1 r2_i0 r2_q6 r2_q5 r2_q4 r2_q3 r2_q2 r2_q1 r2_q0 r3_done r3_emit r3_ramp r3_i6 r3_i5 r3_i4 r3_i3 r3_i2 r3_i1 r3_i0 r3_q6 r3_q5 r3_q4 r3_q3 r3_q2 r3_q1 r3_q0
 
 .control
-save clean_done clean_emit clean_ramp clean_i6 clean_i5 clean_i4 clean_i3 clean_i2 clean_i1 clean_i0 clean_q6 clean_q5 clean_q4 clean_q3 clean_q2 clean_q1 clean_q0 r0_done r0_emit r0_ramp r0_i6 r0_i5 r0_i4 r0_i3 r0_i2 r0_i1 r0_i0 r0_q6 r0_q5 r0_q4 r0_q3 r0_q2 r0_q1 r0_q0 r1_done r1_emit r1_ramp r1_i6 r1_i5 r1_i4 r1_i3 r1_i2 r1_i1 r1_i0 r1_q6 r1_q5 r1_q4 r1_q3 r1_q2 r1_q1 r1_q0 r2_done r2_emit r2_ramp r2_i6 r2_i5 r2_i4 r2_i3 r2_i2 r2_i1 r2_i0 r2_q6 r2_q5 r2_q4 r2_q3 r2_q2 r2_q1 r2_q0 r3_done r3_emit r3_ramp r3_i6 r3_i5 r3_i4 r3_i3 r3_i2 r3_i1 r3_i0 r3_q6 r3_q5 r3_q4 r3_q3 r3_q2 r3_q1 r3_q0
 run
 linearize
 set wr_singlescale
@@ -57,5 +58,6 @@ wrdata ripple_0.txt r0_done r0_emit r0_ramp r0_i6 r0_i5 r0_i4 r0_i3 r0_i2 r0_i1 
 wrdata ripple_1.txt r1_done r1_emit r1_ramp r1_i6 r1_i5 r1_i4 r1_i3 r1_i2 r1_i1 r1_i0 r1_q6 r1_q5 r1_q4 r1_q3 r1_q2 r1_q1 r1_q0
 wrdata ripple_2.txt r2_done r2_emit r2_ramp r2_i6 r2_i5 r2_i4 r2_i3 r2_i2 r2_i1 r2_i0 r2_q6 r2_q5 r2_q4 r2_q3 r2_q2 r2_q1 r2_q0
 wrdata ripple_3.txt r3_done r3_emit r3_ramp r3_i6 r3_i5 r3_i4 r3_i3 r3_i2 r3_i1 r3_i0 r3_q6 r3_q5 r3_q4 r3_q3 r3_q2 r3_q1 r3_q0
+quit
 .endc
 .end

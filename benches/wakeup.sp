@@ -22,7 +22,7 @@ xwoken vdda vddd clkc woken_pd woken_emit woken_done woken_ramp woken_i6 woken_i
 + phase={phase} background={background} ramp_i={t_ramp_i_step + pd_fall} ramp_q={t_ramp_q_step + pd_fall}
 
 * net current into X and Cint while both are held at RAMP in the settle step
-.tran 1n {t_done + pd_fall + 30 * conversion_period} 0 0.25n
+.tran 1n {t_done + pd_fall + 30 * conversion_period} 0 1n
 .meas tran awake_emit_rise when v(awake_emit)={vdd / 2} rise=1
 .meas tran woken_emit_rise when v(woken_emit)={vdd / 2} rise=1
 .meas tran awake_held avg i(v.xawake.vramp) from={t_emit_rise + 40 * conversion_period} to={t_cint_open}
@@ -30,12 +30,14 @@ xwoken vdda vddd clkc woken_pd woken_emit woken_done woken_ramp woken_i6 woken_i
 .meas tran pd_fall_time param='pd_fall'
 .meas tran cycle_time param='conversion_period'
 
+.save awake_emit woken_emit woken_done woken_ramp woken_i6 woken_i5 woken_i4 woken_i3 woken_i2 woken_i1 woken_i0 woken_q6 woken_q5 woken_q4 woken_q3 woken_q2 woken_q1 woken_q0 i(v.xawake.vramp) i(v.xwoken.vramp)
+
 .control
-save awake_emit woken_emit woken_done woken_ramp woken_i6 woken_i5 woken_i4 woken_i3 woken_i2 woken_i1 woken_i0 woken_q6 woken_q5 woken_q4 woken_q3 woken_q2 woken_q1 woken_q0 i(v.xawake.vramp) i(v.xwoken.vramp)
 run
 linearize woken_done woken_emit woken_ramp woken_i6 woken_i5 woken_i4 woken_i3 woken_i2 woken_i1 woken_i0 woken_q6 woken_q5 woken_q4 woken_q3 woken_q2 woken_q1 woken_q0
 set wr_singlescale
 set wr_vecnames
 wrdata wakeup_woken.txt woken_done woken_emit woken_ramp woken_i6 woken_i5 woken_i4 woken_i3 woken_i2 woken_i1 woken_i0 woken_q6 woken_q5 woken_q4 woken_q3 woken_q2 woken_q1 woken_q0
+quit
 .endc
 .end

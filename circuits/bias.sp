@@ -17,22 +17,47 @@ xhold_p hold hold_n VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 
 xhold_n hold hold_n VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * master diode
-* gm/ID 18 at L=2, 0.5 uA/um: the nb unit, kept small so IBIAS settles in 70 ns
-xmaster IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* Every device on IBIAS is degenerated, because the master's own noise is the same
+* fraction of every bias current and reaches the mixer current unfiltered. The
+* resistors are triode nmos with the gate on VDDA, matched to the master by width,
+* since poly resistors here can give a false operating point. IBIAS then sits at
+* 0.96 V at ss_cold.
+* gm/ID 18 at L=2, 0.5 uA/um: the nb unit, 4 um2 against flicker noise
+xmaster IBIAS IBIAS master_foot VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* 200 kohm: 0.19 V at 1 uA, gm R of 3.6. More would leave the pb sink in triode
+* at ss_cold, where PB sits at 0.42 V.
+xmaster_drop1 master_foot VDDA master_drop_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xmaster_drop2 master_drop_1 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * pmos line
 * The lines run at 5 uA on five units each to slew their consumers' gates at wake.
-xpb_sink PB IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=1.74 as=1.74 pd=13.7 ps=13.7 nf=5
+* five master units
+xpb_sink PB IBIAS pb_sink_foot VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=1.74 as=1.74 pd=13.7 ps=13.7 nf=5
+* five master degenerations in parallel
+xpb_sink_drop1a pb_sink_foot VDDA pb_sink_mid1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=9 ad=0.122 as=0.244 pd=1.42 ps=2.84 nf=2
+xpb_sink_drop1b pb_sink_mid1 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=9 ad=0.122 as=0.244 pd=1.42 ps=2.84 nf=2
+xpb_sink_drop2a pb_sink_foot VDDA pb_sink_mid2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=9 ad=0.122 as=0.244 pd=1.42 ps=2.84 nf=2
+xpb_sink_drop2b pb_sink_mid2 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=9 ad=0.122 as=0.244 pd=1.42 ps=2.84 nf=2
+xpb_sink_drop3a pb_sink_foot VDDA pb_sink_mid3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xpb_sink_drop3b pb_sink_mid3 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 * gm/ID 10.5 at L=2, 0.5 uA/um
 xpb_diode PB PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=2 ad=1.74 as=1.74 pd=13.7 ps=13.7 nf=5
 
 * start-up help on the pmos line, while a pb unit carries under half its current
 xpb_sense pb_sense PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xpb_sense_half pb_sense IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* half a master unit, with twice its degeneration
+xpb_sense_half pb_sense IBIAS pb_sense_foot VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xpb_sense_drop1 pb_sense_foot VDDA pb_sense_drop_1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xpb_sense_drop2 pb_sense_drop_1 VDDA pb_sense_drop_2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xpb_sense_drop3 pb_sense_drop_2 VDDA pb_sense_drop_3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
+xpb_sense_drop4 pb_sense_drop_3 VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=9 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xpb_help_p pb_help pb_sense VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xpb_help_n pb_help pb_sense VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 xpb_help_switch PB pb_help pb_help_foot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xpb_help_sink pb_help_foot IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=2.9 as=3.48 pd=22.9 ps=27.5 nf=10
+* about 10 uA while the help is on
+xpb_help_sink pb_help_foot IBIAS pb_help_source VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 nf=1
+xpb_help_drop1 pb_help_source VDDA pb_help_mid VSS sky130_fd_pr__nfet_01v8 W=4.2 L=9 ad=1.22 as=1.22 pd=8.98 ps=8.98 nf=1
+xpb_help_drop2 pb_help_mid VDDA VSS VSS sky130_fd_pr__nfet_01v8 W=4.2 L=9 ad=1.22 as=1.22 pd=8.98 ps=8.98 nf=1
 
 * nmos line
 xnb_source NB PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=2 ad=1.74 as=1.74 pd=13.7 ps=13.7 nf=5
