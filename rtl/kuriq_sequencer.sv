@@ -92,9 +92,14 @@ module kuriq_sequencer
     ready_next = 1'b1;
 
     case (step_next)
+      // powered down: M2 in the sampling loop and M3 preset, as in wake, so
+      // the memory comes up with its loop already closed
       STEP_OFF: begin
-        ready_next = 1'b0;
-        cint_next  = 1'b1;
+        ready_next  = 1'b0;
+        holdv_next  = 1'b1;
+        preset_next = 1'b1;
+        coarse_next = 1'b1;
+        cint_next   = 1'b1;
       end
       STEP_WAKE: begin
         ready_next  = 1'b0;
@@ -155,8 +160,8 @@ module kuriq_sequencer
   always_ff @(posedge CLKC or posedge PD) begin
     if (PD) begin
       {EMIT, READY, DONE} <= '0;
-      {HOLDV, PRESET, COARSE, FINE, JOIN} <= '0;
-      CINT <= 1'b1;
+      {FINE, JOIN} <= '0;
+      {HOLDV, PRESET, COARSE, CINT} <= '1;
       {XHOLD, PRE, MUXI, MUXQ} <= '0;
     end else begin
       EMIT   <= emit_next;
