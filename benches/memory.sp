@@ -151,5 +151,6 @@ vxhold xhold 0 0
 .control
 set num_threads=1
 run
+quit
 .endc
 .end

@@ -84,6 +84,10 @@ xmt1 t1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=2 ad=3.48 as=4.06 pd=27.48 ps=
 * 66 kohm: 0.45 V drop, gain 8.5
 xr1 VDDA o1 VSS sky130_fd_pr__res_xhigh_po_0p35 L=9
 xr2 VDDA o2 VSS sky130_fd_pr__res_xhigh_po_0p35 L=9
+* off PMOS drains: their junctions to VDDA rule out the false operating point of the
+* poly loads (o2 at 127 V in one mismatch draw); p1 and p2 have the storage switches
+xcl1 o1 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xcl2 o2 VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * second stage
 * gm/ID 17 at 2.3 uA/um

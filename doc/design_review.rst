@@ -123,14 +123,22 @@ Second review
        memory and integrated as signal. Transient runs are silent, so no row shows
        it.
      - degrades
-     - See the noise estimate in the datasheet.
-     - An estimate from ``.noise``, not a row.
+     - The mixer-bias replica loop was made quieter: four replicas, degenerated
+       mirrors and a larger filter. The front end's sampled noise in the mixer
+       current fell from 0.72 to 0.31 nA rms at tt (0.37 at ss_cold, 0.29 at
+       ff_hot), about 2.4 deg rms against the 7.5 nA signal. The rest comes from
+       the kT/C noise of the coupling and the TIA buffer's bias. The memory's own
+       noise has not been estimated. Still open, and listed.
+     - ``make noise`` (an estimate from ``.noise``, weighted by the memory's
+       double sampling and the integration window), not a row.
    * - 14
      - After a measurement at ff_hot, PD rising leaves VGB charged, and both mixers
        keep drawing current. A bench that starts with PD high cannot show it.
      - blocks
      - VGB and the replica loop's inner node are pulled to VSS while PD is high.
-     - ``powerdown``, which raises PD in the middle of an integration.
+       The mixers then draw 3 pA at ff_hot in a bias and TIA deck.
+     - ``powerdown``, which raises PD in the middle of an integration. The row is
+       still missed at 311 nA at ff_hot, from a branch not yet found.
    * - 15
      - RAMP has no timing reference on a pin. PD is asynchronous, so a user
        counting from PD falling can be a cycle off, which costs 2 deg or more.

@@ -81,7 +81,112 @@ Comparator leakage of 84 nA with PD high at ff_hot
    Off devices with L = 0.15 leak about 30 nA per um at 70 C. The power-down
    logic now uses L = 0.5, and a PMOS header cuts the output mirrors.
 
+Comparator early trip at ff_hot
+   With L = 0.15 PMOS storage switches, a load tap that rose to VDDA left the
+   switch at zero gate drive, and 0.8 nA per um of leakage moved the floating
+   gates over the 1 us ramp, so the comparator tripped up to 13 ns early at
+   1.05 V. The storage switches now have L = 0.25.
+
+Precharge switch off at ss_cold
+   At 0.8 V with a 1.62 V gate and body effect, a standard NMOS had 120 kohm um
+   and the PMOS was off, so CMPIN stopped 0.8 to 1.5 mV short of RAMP and that
+   error was stored. The precharge switches are low-threshold NMOS, which sit
+   between CMPIN and RAMP and not between the rails.
+
+Stored offset from the storage switches' charge
+   CMPIN was held through the precharge switch and RAMP through 1 kohm, so the
+   storage switches' charge landed unequally, up to 0.7 mV. A wide precharge
+   switch now stays on until the storage switches have opened, and a narrow one
+   with a dummy opens later with a sharp edge.
+
+Comparator offset of 3 to 4 mV sigma
+   Offset storage around the first stage alone leaves the second stage's offset
+   divided only by the first stage's gain. The storage loop now closes around both
+   stages, which gave 1.1 mV sigma over 48 seeded mismatch draws at tt.
+
+Slow comparator common mode
+   A 300 kohm series resistor added for the storage loop's stability gave the
+   gate common mode a 45 ns time constant, and its drift put 0.45 mV of offset on
+   at ss. The resistor was removed, and the two-stage loop settles within 5 ns at
+   every corner.
+
+False operating point of a poly load
+   In one mismatch draw a comparator load resistor solved at 127 V and the cell
+   drew 21 mA. Off PMOS drain junctions on the first-stage outputs now give those
+   nodes a path that the solver sees.
+
+PD and PRE both high
+   The release-delay pull-up fought its NMOS and drew 131 uA. PRE is now gated by
+   the power-down signal.
+
 Reset missed at time zero
    A reset held high from time zero gives the flip-flops no edge in Icarus. The
    cosimulation wrapper raises its power-on pulse at time zero and drops it at
    1 ns.
+
+Channel integration
+-------------------
+
+Every deck ran its transient twice
+   In batch mode ngspice ran the deck's ``.tran`` once for the ``run`` in the
+   control block and again at the end, and the second run could not restart the
+   cosimulated sequencer. Each control block now ends in ``quit``.
+
+A whole sequence took 6 CPU minutes
+   With a 0.25 ns step limit one sequence at typical took about 300 s of CPU
+   time, and twice that with the double run. A 1 ns limit, which the 20 MHz
+   references still resolve with 50 points a period, brought it to 183 s
+   (``ngspice -b`` on the phase deck at tt, 7.7 us, while other simulations
+   shared the machine). That is still above the budget of 3 CPU minutes.
+
+Memory loops started from an arbitrary operating point
+   The phase benches start awake with a 16-cycle wake, but the sequencer came out
+   of reset with every memory switch open, so the operating point left the memory
+   gates wherever the solver put them. At tt, XI sat at 1.57 V when the first
+   coarse sample began and 1.15 V when it ended. The sequencer now holds M2 in
+   the sampling loop and M3 preset while it is powered down, as during wake. XI
+   then ended the first coarse sample at 0.802 V.
+
+Sampling loop does not hold X at RAMP in the channel
+   With the clocks running and the low-pass attached, the fine sampling loop let
+   XI fall to 0.1 V during the fine samples at tt, with the amplifier output at
+   the floor set by its diode load. The memory therefore stores the wrong current,
+   X runs to a rail during integration and the codes saturate. The memory bench,
+   which drives the core without the channel around it, does not show this. Not
+   fixed yet; the phase rows stay open.
+
+Charge sharing with the comparator input
+   Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
+   against the 15 fF allowed for in its sizing, because the comparator's 128 fF
+   input coupling capacitor in series with its pair gate and the wire add about
+   40 fF. The amplitude at typical was 26 LSB against 40. Cint is to be resized
+   with the comparator's real input.
+
+Missed limits
+-------------
+
+Phase error at typical, at most 6 deg (schematic)
+   1. First integrated core, a three-branch memory whose sampling amplifier has
+      a low gain and a diode-loaded output: worst 46.0 deg at phase 30. The I
+      codes carried an offset of -17 LSB and the amplitude was 26 LSB
+      (``signoff sim signoff/kuriq.toml phase --corner tt --samples 0``).
+   2. The same memory with an offset servo on the sampling amplifier: the I code
+      saturated at -64 at every phase, worst 155.7 deg (same command).
+   3. The sequencer holds M2 in the sampling loop and M3 preset while powered
+      down: the I code follows cos(phi) (25, -11, -17 and 18 at 30, 120, 210 and
+      300 deg), but the Q code saturates at 63, worst 134.1 deg (the whole
+      sign-off run).
+
+   The cause is in the memory, whose sampling loop does not settle in the
+   channel, and it is not mended yet.
+
+Supply current with PD high, at most 100 nA (schematic)
+   1. 311 nA at ff_hot with PD raised in the middle of an integration (the whole
+      sign-off run). The bias cell and TIA alone draw 5 nA and the comparator
+      0.25 nA in their own decks, which points at the core. It has not been
+      traced.
+
+A whole sequence in at most 3 CPU minutes
+   1. 0.25 ns step limit: about 300 s.
+   2. 1 ns step limit: 183 s (``ngspice -b`` on the phase deck at tt, while other
+      simulations shared the machine).

@@ -252,20 +252,25 @@ def logged(folder, names):
 
 
 def wakeup(folder, applied, vdd, offset):
-    """Time from PD falling to the end of the last memory sample, given only when that sample is settled."""
+    """The wakeup figures from the measures that one deck with both channels printed."""
     values = logged(folder, ["awake_emit_rise", "woken_emit_rise", "awake_held", "woken_held", "pd_fall_time", "cycle_time"])
-    cycle = values["cycle_time"]
-    lag = values["woken_emit_rise"] - values["awake_emit_rise"]
-    if abs(lag - values["pd_fall_time"]) > cycle / 2 and abs(lag / (5 * cycle) - round(lag / (5 * cycle))) > 0.05:
+    settled(values["awake_emit_rise"], values["woken_emit_rise"], values["awake_held"], values["woken_held"],
+            values["pd_fall_time"], values["cycle_time"], pathlib.Path(folder) / "wakeup_woken.txt", vdd, applied, offset)
+
+
+def settled(awake_emit, woken_emit, awake_held, woken_held, pd_fall, cycle, woken_waveform, vdd, applied, offset):
+    """Time from PD falling to the end of the last memory sample, given only when that sample is settled."""
+    lag = woken_emit - awake_emit
+    periods = lag / (5 * cycle)
+    if abs(lag - pd_fall) > cycle / 2 and abs(periods - round(periods)) > 0.05:
         raise MeasureError(f"the woken run lags by {lag * 1e9:.1f} ns, not a whole number of modulation periods")
-    difference = values["woken_held"] - values["awake_held"]
+    difference = woken_held - awake_held
     print(f"stored_difference_na = {difference * 1e9:.4f}")
-    _, trimmed = report("", *read_channel(folder, "wakeup_woken.txt", vdd), applied, offset)
+    _, trimmed = report("", *codes(channel(read_waveform(woken_waveform)), vdd, ramp_steps(), cycle), applied, offset)
     print(f"woken_error_deg = {abs(trimmed):.3f}")
     if abs(difference) > SETTLED_CURRENT:
         raise MeasureError(f"the memory stores {difference * 1e9:.3f} nA away from an awake run's: not settled")
-    sample_end = values["woken_emit_rise"] - cycle
-    print(f"time_us = {(sample_end - values['pd_fall_time']) * 1e6:.4f}")
+    print(f"time_us = {(woken_emit - cycle - pd_fall) * 1e6:.4f}")
 
 
 def from_environment(name, given):

@@ -1,130 +1,0 @@
-KURIQ memory sampling loops: loop gain in the first coarse, coarse and fine configurations
-.include ../circuits/bias.sp
-.include ../circuits/wires.sp
-.include ../circuits/mixer.sp
-.include ../circuits/lowpass.sp
-.include ../circuits/memory.sp
-.include ../circuits/integrator.sp
-
-* The in-phase channel of the core is built from its blocks so that the loop can
-* be broken at the amplifier input (mem_sense), a gate, by voltage and current
-* injection (Middlebrook). The clocks sit at their DC level; the mixer-bias loop
-* then sets VGB for the same mixer current as with the clocks running.
-vmem_vdda mem_vdda 0 {vdd}
-vmem_pd mem_pd 0 0
-imem_bias 0 mem_ibias {bias_current}
-xmem_bias mem_vdda 0 mem_ibias mem_pd mem_pd mem_clk1 mem_vsig mem_vgb mem_nb mem_nbc mem_pb mem_pbc bias
-emem_vsig mem_vsig 0 mem_vgb 0 1
-vmem_clk1 mem_clk1 0 0.4
-vmem_clk2 mem_clk2 0 0.4
-vmem_ramp mem_ramp 0 0.8
-vmem_cmpin mem_cmpin 0 0.8
-vmem_low mem_low 0 0
-
-* control levels, altered between the configurations
-vmem_preset mem_preset 0 {vdd}
-vmem_coarse mem_coarse 0 {vdd}
-vmem_fine mem_fine 0 0
-
-xmem_mixer mem_drain mem_vsig mem_clk1 0 mixer
-xmem_lowpass mem_vdda 0 mem_drain mem_x mem_nb mem_pbc lowpass
-xmem_memory mem_vdda 0 mem_x mem_sense mem_ramp mem_g2 mem_g3 mem_nb mem_nbc mem_pb mem_preset mem_coarse mem_fine memory
-xmem_integrator mem_vdda 0 mem_x mem_ramp mem_cmpin mem_low mem_low mem_low mem_low integrator
-xmem_wires 0 mem_vsig mem_clk1 mem_clk2 mem_ramp mem_cmpin mem_drain mem_drain_q mem_x mem_x_q mem_g2 mem_g3 mem_g2_q mem_g3_q core_wires
-
-* A held gate keeps the voltage that the previous configuration left on it: the
-* hold sources are set from that operating point, through 1 Gohm (a 1.6 kHz
-* corner on the fine capacitor, far below the loops).
-vmem_hold2 mem_hold2 0 0.6
-rmem_hold2 mem_hold2 mem_g2 1g
-vmem_hold3 mem_hold3 0 0.6
-rmem_hold3 mem_hold3 mem_g3 1g
-
-* loop-breaking probe
-vmem_probe mem_sense mem_x dc 0 ac 1
-imem_probe 0 mem_sense dc 0 ac 0
-.nodeset v(mem_x)=0.8
-
-.control
-set num_threads=1
-
-* first coarse sample: fine gate preset
-op
-let mem_tmp = v(mem_vdda)
-set mem_vdd_level = $&mem_tmp
-let mem_tmp = v(mem_g3)
-set mem_g3_level = $&mem_tmp
-ac dec 40 1k 1g
-let mem_tv = -v(mem_x)/v(mem_sense)
-alter vmem_probe acmag=0
-alter imem_probe acmag=1
-ac dec 40 1k 1g
-let mem_ratio = -i(vmem_probe)/(1 - i(vmem_probe))
-let mem_h = (ac1.mem_tv*mem_ratio + 1)/(mem_ratio - 1)
-let mem_t = mem_h/(1 + ac1.mem_tv - mem_h)
-let mem_tdb = vdb(mem_t)
-let mem_tph = 180/pi*cph(mem_t)
-meas ac mem_ugb_first when mem_tdb=0 fall=1
-meas ac mem_phase_first find mem_tph when mem_tdb=0 fall=1
-let phase_margin_deg = mem_phase_first + 180
-print phase_margin_deg
-let crossover_mhz = mem_ugb_first/1e6
-print crossover_mhz
-
-* second coarse sample: fine gate held
-alter vmem_preset dc=0
-alter vmem_hold3 dc=$mem_g3_level
-alter vmem_probe acmag=1
-alter imem_probe acmag=0
-op
-let mem_tmp = v(mem_g2)
-set mem_g2_level = $&mem_tmp
-ac dec 40 1k 1g
-let mem_tv = -v(mem_x)/v(mem_sense)
-alter vmem_probe acmag=0
-alter imem_probe acmag=1
-ac dec 40 1k 1g
-let mem_ratio = -i(vmem_probe)/(1 - i(vmem_probe))
-let mem_h = (ac3.mem_tv*mem_ratio + 1)/(mem_ratio - 1)
-let mem_t = mem_h/(1 + ac3.mem_tv - mem_h)
-let mem_tdb = vdb(mem_t)
-let mem_tph = 180/pi*cph(mem_t)
-meas ac mem_ugb_coarse when mem_tdb=0 fall=1
-meas ac mem_phase_coarse find mem_tph when mem_tdb=0 fall=1
-let phase_margin_deg = mem_phase_coarse + 180
-print phase_margin_deg
-let crossover_mhz = mem_ugb_coarse/1e6
-print crossover_mhz
-
-* fine sample: coarse gate held
-alter vmem_coarse dc=0
-alter vmem_fine dc=$mem_vdd_level
-alter vmem_hold2 dc=$mem_g2_level
-alter vmem_probe acmag=1
-alter imem_probe acmag=0
-op
-ac dec 40 1k 1g
-let mem_tv = -v(mem_x)/v(mem_sense)
-alter vmem_probe acmag=0
-alter imem_probe acmag=1
-ac dec 40 1k 1g
-let mem_ratio = -i(vmem_probe)/(1 - i(vmem_probe))
-let mem_h = (ac5.mem_tv*mem_ratio + 1)/(mem_ratio - 1)
-let mem_t = mem_h/(1 + ac5.mem_tv - mem_h)
-let mem_tdb = vdb(mem_t)
-let mem_tph = 180/pi*cph(mem_t)
-meas ac mem_ugb_fine when mem_tdb=0 fall=1
-meas ac mem_phase_fine find mem_tph when mem_tdb=0 fall=1
-let phase_margin_deg = mem_phase_fine + 180
-print phase_margin_deg
-let crossover_mhz = mem_ugb_fine/1e6
-print crossover_mhz
-let mem_closed = mem_t/(1 + mem_t)
-meas ac mem_bandwidth_fine when vdb(mem_closed)=-3
-meas ac mem_rejection_fine find vdb(mem_closed) at=20meg
-let fine_bandwidth_mhz = mem_bandwidth_fine/1e6
-print fine_bandwidth_mhz
-let fine_20mhz_db = mem_rejection_fine
-print fine_20mhz_db
-.endc
-.end

@@ -33,7 +33,36 @@ PDIN -- TIA --||--+-- VSIG ---------+-----------------+
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole sign-off run, `signoff run signoff/kuriq.toml`
+(the test command of this README, run on a clean clone), on the schematic of every
+block with estimated wire loads. The memory row and the three benches that compare
+whole channels were rerun with `signoff sim signoff/kuriq.toml BENCH` after their
+decks were mended. No layout has been drawn, so no figure comes from an extracted
+netlist, and the real-number model does not exist yet.
+
+| Row | Limit | Worst, schematic | Where | Status |
+|---|---|---|---|---|
+| Phase error, typical | at most 6 deg | 134.1 deg | tt, phase 300 | missed |
+| Phase error, every corner | at most 10 deg | 150 deg | ff_hot, phase 30 | missed |
+| Phase error, mismatch at typical | at most 10 deg | 139.2 deg | tt, sample 3 | missed |
+| Phase shift, 0 to 500 nA background | at most 3 deg | BACKGROUND | tt | BACKGROUND_STATUS |
+| Phase shift under supply ripple | at most 4 deg | RIPPLE | RIPPLE_WHERE | RIPPLE_STATUS |
+| Wake-up to a settled memory sample | at most 5 us | WAKEUP | ss_cold | WAKEUP_STATUS |
+| Supply current with PD high | at most 100 nA | 311 nA | ff_hot | missed |
+| Active supply current | at most 600 uA | 323 uA | tt | met |
+| TIA loop phase margin | at least 55 deg | 61.1 deg | tt, 500 nA | met |
+| Internal loop phase margin | at least 45 deg | 50.8 deg where measured | ff_hot | not measured at tt and ss_cold |
+| Memory readback error | at most 0.1 % | 0.044 % | ss_cold | met |
+
+The phase rows are missed because the sampling loop of the Q memory does not hold
+its integrator node at RAMP in the whole channel, so the Q code saturates. The I
+code follows cos(phi) with an amplitude of about 24 LSB at typical. The model,
+sequencer and flow rows are not built yet. Every open item is listed in
+`signoff/pending` with its reason, and `doc/failures.rst` records the failures met.
+
+The phase sequence takes 183 s of CPU time at typical (`ngspice -b` on the phase
+deck with a 1 ns step limit), above its budget of 3 CPU minutes. A whole sign-off
+run took 22 minutes on 8 cores.
 
 ## Use
 
