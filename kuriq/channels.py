@@ -37,7 +37,7 @@ def environment(name):
     return value
 
 
-def deck(title, body, sequencer, outputs):
+def deck(title, body, sequencer, outputs, saved=""):
     """One channel's deck around the cells that signoff gives."""
     lines = [f"KURIQ {title}",
              f'.include "{environment("SIGNOFF_HEADER")}"',
@@ -48,7 +48,7 @@ def deck(title, body, sequencer, outputs):
              f'.include "{ROOT / "benches" / "timing.inc"}"',
              f".param phase={float(os.environ.get('SIGNOFF_PHASE', '30'))}",
              *body,
-             f".save {' '.join(f'v({name})' for name in SIGNALS.split())} i(vdda)",
+             f".save {' '.join(f'v({name})' for name in SIGNALS.split())} i(vdda) {saved}",
              ".control", "run",
              f"linearize {' '.join(f'v({name})' for name in SIGNALS.split())}",
              "set wr_singlescale", "set wr_vecnames",
@@ -132,7 +132,7 @@ def wakeup(applied, offset):
                 # net current into X and Cint while both are held at RAMP in the settle step
                 ".meas tran held avg i(v.xchannel.vramp) from={t_emit_rise + 40 * conversion_period + pd_fall} to={t_cint_open + pd_fall}",
                 ".meas tran pd_fall_time param='pd_fall'"]
-        folder, log = simulate(label, *deck(f"wakeup: {label}", body, "kuriq_cosim.vvp", "channel.txt"))
+        folder, log = simulate(label, *deck(f"wakeup: {label}", body, "kuriq_cosim.vvp", "channel.txt", "i(v.xchannel.vramp)"))
         for name in ("emit_rise", "held", "pd_fall_time"):
             found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
             if not found:

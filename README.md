@@ -45,16 +45,18 @@ netlist, and the real-number model does not exist yet.
 | Phase error, typical | at most 6 deg | 134.1 deg | tt, phase 300 | missed |
 | Phase error, every corner | at most 10 deg | 150 deg | ff_hot, phase 30 | missed |
 | Phase error, mismatch at typical | at most 10 deg | 139.2 deg | tt, sample 3 | missed |
-| Phase shift, 0 to 500 nA background | at most 3 deg | BACKGROUND | tt | BACKGROUND_STATUS |
-| Phase shift under supply ripple | at most 4 deg | RIPPLE | RIPPLE_WHERE | RIPPLE_STATUS |
-| Wake-up to a settled memory sample | at most 5 us | WAKEUP | ss_cold | WAKEUP_STATUS |
+| Phase shift, 0 to 500 nA background | at most 3 deg | 0.89 deg | tt, phase 120 | met, but only because Q saturates in both runs |
+| Phase shift under supply ripple | at most 4 deg | 120 deg | tt | missed |
+| Wake-up to a settled memory sample | at most 5 us | none | ss_cold | not measured, the memory does not settle |
 | Supply current with PD high | at most 100 nA | 311 nA | ff_hot | missed |
 | Active supply current | at most 600 uA | 323 uA | tt | met |
 | TIA loop phase margin | at least 55 deg | 61.1 deg | tt, 500 nA | met |
 | Internal loop phase margin | at least 45 deg | 50.8 deg where measured | ff_hot | not measured at tt and ss_cold |
 | Memory readback error | at most 0.1 % | 0.044 % | ss_cold | met |
 
-The phase rows are missed because the sampling loop of the Q memory does not hold
+The background row is met only because the Q code saturates at 63 in both runs,
+so its figure says nothing yet about background rejection. The phase rows are
+missed because the sampling loop of the Q memory does not hold
 its integrator node at RAMP in the whole channel, so the Q code saturates. The I
 code follows cos(phi) with an amplitude of about 24 LSB at typical. The model,
 sequencer and flow rows are not built yet. Every open item is listed in
