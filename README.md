@@ -46,7 +46,7 @@ netlist, and the real-number model does not exist yet.
 | Phase error, every corner | at most 10 deg | 150 deg | ff_hot, phase 30 | missed |
 | Phase error, mismatch at typical | at most 10 deg | 139.2 deg | tt, sample 3 | missed |
 | Phase shift, 0 to 500 nA background | at most 3 deg | 0.89 deg | tt, phase 120 | met, but only because Q saturates in both runs |
-| Phase shift under supply ripple | at most 4 deg | 120 deg | tt | missed |
+| Phase shift under supply ripple | at most 4 deg | 123.7 deg | ff_hot | missed |
 | Wake-up to a settled memory sample | at most 5 us | none | ss_cold | not measured, the memory does not settle |
 | Supply current with PD high | at most 100 nA | 311 nA | ff_hot | missed |
 | Active supply current | at most 600 uA | 323 uA | tt | met |
