@@ -44,7 +44,7 @@ netlist, and the real-number model does not exist yet.
 |---|---|---|---|---|
 | Phase error, typical | at most 6 deg | 134.1 deg | tt, phase 300 | missed |
 | Phase error, every corner | at most 10 deg | 150 deg | ff_hot, phase 30 | missed |
-| Phase error, mismatch at typical | at most 10 deg | 139.2 deg | tt, sample 3 | missed |
+| Phase error, mismatch at typical | at most 10 deg | 140.1 deg | tt, sample 3 | missed |
 | Phase shift, 0 to 500 nA background | at most 3 deg | 0.89 deg | tt, phase 120 | met, but only because Q saturates in both runs |
 | Phase shift under supply ripple | at most 4 deg | 123.7 deg | ff_hot | missed |
 | Wake-up to a settled memory sample | at most 5 us | none | ss_cold | not measured, the memory does not settle |
@@ -64,7 +64,7 @@ sequencer and flow rows are not built yet. Every open item is listed in
 
 The phase sequence takes 183 s of CPU time at typical (`ngspice -b` on the phase
 deck with a 1 ns step limit), above its budget of 3 CPU minutes. A whole sign-off
-run took 22 minutes on 8 cores.
+run took 22 minutes on 8 cores, and 54 minutes while other simulations shared the machine.
 
 ## Use
 
