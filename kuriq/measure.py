@@ -34,6 +34,8 @@ LEVEL_MARGIN = 0.3
 SETTLED_CURRENT = 0.1e-9
 # RAMP steps by half its 256 mV within this time of the package's step cycle
 RAMP_TOLERANCE = 5e-9
+# a node left its range, so the run gives no value
+RAIL_CODES = (-(1 << (BITS - 1)), (1 << (BITS - 1)) - 1)
 
 
 class MeasureError(Exception):
@@ -135,6 +137,9 @@ def codes(signals, vdd, step_cycles=None, period=None):
     read = done + READ_DELAY
     i_code = signed([level(time, signals[f"i{bit}"], read, vdd) for bit in reversed(range(BITS))])
     q_code = signed([level(time, signals[f"q{bit}"], read, vdd) for bit in reversed(range(BITS))])
+    for name, code in (("I", i_code), ("Q", q_code)):
+        if code in RAIL_CODES:
+            raise MeasureError(f"the {name} channel reads the rail code {code}: a node left its range, so the run gives no value")
     return i_code, q_code
 
 

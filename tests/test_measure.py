@@ -71,6 +71,34 @@ def test_broken_waveform_fails(tmp_path, capsys, case, says):
     assert says in error
 
 
+@pytest.mark.parametrize("case, says", [("rail_q_high.txt", "Q channel reads the rail code 63"),
+                                        ("rail_i_low.txt", "I channel reads the rail code -64")])
+def test_rail_code_fails(tmp_path, capsys, case, says):
+    status, values, error = run(capsys, "phase", one_channel(tmp_path, case), 30)
+    assert status == 1
+    assert values == {}
+    assert says in error
+
+
+def test_rail_code_fails_background(tmp_path, capsys):
+    shutil.copy(CASES / "phase_30.txt", tmp_path / "background_low.txt")
+    shutil.copy(CASES / "rail_q_high.txt", tmp_path / "background_high.txt")
+    status, values, error = run(capsys, "background", tmp_path, 30)
+    assert status == 1
+    assert "shift_deg" not in values
+    assert "Q channel reads the rail code 63" in error
+
+
+def test_rail_code_fails_ripple(tmp_path, capsys):
+    shutil.copy(CASES / "phase_30.txt", tmp_path / "ripple_clean.txt")
+    shutil.copy(CASES / "shift_small.txt", tmp_path / "ripple_0.txt")
+    shutil.copy(CASES / "rail_i_low.txt", tmp_path / "ripple_1.txt")
+    status, values, error = run(capsys, "ripple", tmp_path, 30)
+    assert status == 1
+    assert "shift_deg" not in values
+    assert "I channel reads the rail code -64" in error
+
+
 def test_missing_file_fails(tmp_path, capsys):
     status, values, error = run(capsys, "phase", tmp_path, 30)
     assert status == 1
