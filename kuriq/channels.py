@@ -37,8 +37,8 @@ def environment(name):
     return value
 
 
-def deck(title, body, sequencer, outputs, saved=""):
-    """One channel's deck around the cells that signoff gives."""
+def deck(title, body, sequencer, outputs, saved="", measures=()):
+    """One channel's deck around the cells that signoff gives, with control-mode measures run before linearize."""
     lines = [f"KURIQ {title}",
              f'.include "{environment("SIGNOFF_HEADER")}"',
              f'.include "{environment("SIGNOFF_NETLIST")}"',
@@ -50,6 +50,7 @@ def deck(title, body, sequencer, outputs, saved=""):
              *body,
              f".save {' '.join(f'v({name})' for name in SIGNALS.split())} i(vdda) {saved}",
              ".control", "run",
+             *measures,
              f"linearize {' '.join(f'v({name})' for name in SIGNALS.split())}",
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata {outputs} {' '.join(f'v({name})' for name in SIGNALS.split())}",
@@ -119,6 +120,19 @@ def ripple(applied, offset):
     print(f"shift_deg = {abs(measure.worst(shifts)):.3f}")
 
 
+def held(channel):
+    """Vectors to save and control lines that measure the current from RAMP into one integrator in the settle step."""
+    # the CINT gate, with device names as in the schematic
+    instance = f"xchannel.xdut.xcore.xint{channel}"
+    currents = [f"@m.{instance}.xwrn.msky130_fd_pr__nfet_01v8[id]", f"@m.{instance}.xwrp.msky130_fd_pr__pfet_01v8[id]"]
+    saved = [f"v({instance}.top)", *currents]
+    # the kit's [id] is the channel current in whichever direction it flows, so the sign is taken from the
+    # voltage across the gate
+    measures = [f"let held_{channel}_current = (2 * (v(ramp) gt v({instance}.top)) - 1) * ({currents[0]} + {currents[1]})",
+                f"meas tran held_{channel} avg held_{channel}_current from=$&settle_start to=$&settle_stop"]
+    return saved, measures
+
+
 def wakeup(applied, offset):
     """A measurement from PD falling against one that starts awake, both on the full wake."""
     values = {}
@@ -129,17 +143,24 @@ def wakeup(applied, offset):
                 CHANNEL.format(background="{background}", ramp_i="{t_ramp_i_step + pd_fall}", ramp_q="{t_ramp_q_step + pd_fall}"),
                 ".tran 1n {t_done + pd_fall + 30 * conversion_period} 0 1n",
                 ".meas tran emit_rise when v(emit)={vdd / 2} rise=1",
-                # net current into X and Cint while both are held at RAMP in the settle step
-                ".meas tran held avg i(v.xchannel.vramp) from={t_emit_rise + 40 * conversion_period + pd_fall} to={t_cint_open + pd_fall}",
+                # X and Cint are both held at RAMP in the settle step
+                ".csparam settle_start={t_emit_rise + 40 * conversion_period + pd_fall}",
+                ".csparam settle_stop={t_cint_open + pd_fall}",
                 ".meas tran pd_fall_time param='pd_fall'"]
-        folder, log = simulate(label, *deck(f"wakeup: {label}", body, "kuriq_cosim.vvp", "channel.txt", "i(v.xchannel.vramp)"))
-        for name in ("emit_rise", "held", "pd_fall_time"):
+        saved, measures = [], []
+        for channel in "iq":
+            vectors, lines = held(channel)
+            saved += vectors
+            measures += lines
+        folder, log = simulate(label, *deck(f"wakeup: {label}", body, "kuriq_cosim.vvp", "channel.txt", " ".join(saved), measures))
+        for name in ("emit_rise", "held_i", "held_q", "pd_fall_time"):
             found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
             if not found:
                 raise BenchError(f"{folder}/run.log: no value for {name}")
             values[f"{label}_{name}"] = float(found[1])
         values[f"{label}_folder"] = folder
-    measure.settled(values["awake_emit_rise"], values["woken_emit_rise"], values["awake_held"], values["woken_held"],
+    measure.settled(values["awake_emit_rise"], values["woken_emit_rise"],
+                    (values["awake_held_i"], values["awake_held_q"]), (values["woken_held_i"], values["woken_held_q"]),
                     values["woken_pd_fall_time"], measure.PERIOD, values["woken_folder"] / "channel.txt",
                     float(environment("SIGNOFF_VDD")), applied, offset)
 

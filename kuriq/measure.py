@@ -30,7 +30,7 @@ PERIOD = float(os.environ.get("SIGNOFF_CONVERSION_PERIOD", "10e-9"))
 READ_DELAY = 10e-9
 # a logic level closer than this share of vdd to mid-rail is undecided
 LEVEL_MARGIN = 0.3
-# a memory sample is settled when it stores within this of an awake run's
+# a memory sample is settled when each channel stores within this of an awake run's
 SETTLED_CURRENT = 0.1e-9
 # RAMP steps by half its 256 mV within this time of the package's step cycle
 RAMP_TOLERANCE = 5e-9
@@ -258,23 +258,31 @@ def logged(folder, names):
 
 def wakeup(folder, applied, vdd, offset):
     """The wakeup figures from the measures that one deck with both channels printed."""
-    values = logged(folder, ["awake_emit_rise", "woken_emit_rise", "awake_held", "woken_held", "pd_fall_time", "cycle_time"])
-    settled(values["awake_emit_rise"], values["woken_emit_rise"], values["awake_held"], values["woken_held"],
+    values = logged(folder, ["awake_emit_rise", "woken_emit_rise", "awake_held_i", "awake_held_q", "woken_held_i", "woken_held_q",
+                             "pd_fall_time", "cycle_time"])
+    settled(values["awake_emit_rise"], values["woken_emit_rise"],
+            (values["awake_held_i"], values["awake_held_q"]), (values["woken_held_i"], values["woken_held_q"]),
             values["pd_fall_time"], values["cycle_time"], pathlib.Path(folder) / "wakeup_woken.txt", vdd, applied, offset)
 
 
 def settled(awake_emit, woken_emit, awake_held, woken_held, pd_fall, cycle, woken_waveform, vdd, applied, offset):
-    """Time from PD falling to the end of the last memory sample, given only when that sample is settled."""
+    """Time from PD falling to the end of the last memory sample, given only when the sample of each channel is settled.
+
+    awake_held and woken_held are the currents (I, Q) from RAMP into each integrator in the settle step.
+    """
     lag = woken_emit - awake_emit
     periods = lag / (5 * cycle)
     if abs(lag - pd_fall) > cycle / 2 and abs(periods - round(periods)) > 0.05:
         raise MeasureError(f"the woken run lags by {lag * 1e9:.1f} ns, not a whole number of modulation periods")
-    difference = woken_held - awake_held
-    print(f"stored_difference_na = {difference * 1e9:.4f}")
+    differences = {name: woken - awake for name, awake, woken in zip("IQ", awake_held, woken_held)}
+    for name, difference in differences.items():
+        print(f"stored_difference_{name.lower()}_na = {difference * 1e9:.4f}")
     _, trimmed = report("", *codes(channel(read_waveform(woken_waveform)), vdd, ramp_steps(), cycle), applied, offset)
     print(f"woken_error_deg = {abs(trimmed):.3f}")
-    if abs(difference) > SETTLED_CURRENT:
-        raise MeasureError(f"the memory stores {difference * 1e9:.3f} nA away from an awake run's: not settled")
+    unsettled = [f"the {name} channel's memory stores {difference * 1e9:.3f} nA away from an awake run's"
+                 for name, difference in differences.items() if abs(difference) > SETTLED_CURRENT]
+    if unsettled:
+        raise MeasureError(f"{' and '.join(unsettled)}: not settled")
     print(f"time_us = {(woken_emit - cycle - pd_fall) * 1e6:.4f}")
 
 

@@ -194,36 +194,80 @@ def test_instance_prefix_is_found(tmp_path, capsys):
     assert values["shift_deg"] == pytest.approx(0)
 
 
-def wakeup_folder(tmp_path, woken_held):
-    shutil.copy(CASES / "phase_30.txt", tmp_path / "wakeup_woken.txt")
+def wakeup_folder(tmp_path, woken_held_i, woken_held_q, waveform="phase_30.txt"):
+    shutil.copy(CASES / waveform, tmp_path / "wakeup_woken.txt")
     (tmp_path / "run.log").write_text(
         "awake_emit_rise     =  2.00500e-06 at=  2.00500e-06\n"
         "woken_emit_rise     =  3.00500e-06 at=  3.00500e-06\n"
-        "awake_held          =  -1.00000e-10 from=  1.0e-06 to=  2.0e-06\n"
-        f"woken_held          =  {woken_held:.5e} from=  2.0e-06 to=  3.0e-06\n"
+        "awake_held_i        =  -1.00000e-10 from=  1.0e-06 to=  2.0e-06\n"
+        "awake_held_q        =  -1.00000e-10 from=  1.0e-06 to=  2.0e-06\n"
+        f"woken_held_i        =  {woken_held_i:.5e} from=  2.0e-06 to=  3.0e-06\n"
+        f"woken_held_q        =  {woken_held_q:.5e} from=  2.0e-06 to=  3.0e-06\n"
         "pd_fall_time = 1.000000e-06\n"
         "cycle_time = 1.000000e-08\n")
     return tmp_path
 
 
 def test_wakeup_time_when_settled(tmp_path, capsys):
-    status, values, _ = run(capsys, "wakeup", wakeup_folder(tmp_path, -1.5e-10), 30)
+    status, values, _ = run(capsys, "wakeup", wakeup_folder(tmp_path, -1.5e-10, -0.6e-10), 30)
     assert status == 0
     assert values["time_us"] == pytest.approx(1.995, abs=1e-3)
-    assert values["stored_difference_na"] == pytest.approx(-0.05, abs=1e-3)
+    assert values["stored_difference_i_na"] == pytest.approx(-0.05, abs=1e-3)
+    assert values["stored_difference_q_na"] == pytest.approx(0.04, abs=1e-3)
 
 
 @pytest.mark.parametrize("held", [-2.2e-10, 0.2e-10])
 def test_wakeup_unsettled_gives_no_time(tmp_path, capsys, held):
-    status, values, error = run(capsys, "wakeup", wakeup_folder(tmp_path, held), 30)
+    status, values, error = run(capsys, "wakeup", wakeup_folder(tmp_path, held, held), 30)
     assert status == 1
     assert "time_us" not in values
     assert "not settled" in error
 
 
 def test_wakeup_missing_measure_fails(tmp_path, capsys):
-    folder = wakeup_folder(tmp_path, -1e-10)
+    folder = wakeup_folder(tmp_path, -1e-10, -1e-10)
     (folder / "run.log").write_text("awake_emit_rise = 2e-6\n")
     status, _, error = run(capsys, "wakeup", folder, 30)
     assert status == 1
     assert "no value" in error
+
+
+def test_wakeup_rail_code_fails(tmp_path, capsys):
+    status, values, error = run(capsys, "wakeup", wakeup_folder(tmp_path, -1e-10, -1e-10, "rail_q_high.txt"), 30)
+    assert status == 1
+    assert "time_us" not in values
+    assert "Q channel reads the rail code 63" in error
+
+
+def settled(awake_held, woken_held):
+    measure.settled(2.005e-6, 3.005e-6, awake_held, woken_held, 1e-6, 1e-8, CASES / "phase_30.txt", VDD, 30, 0.0)
+
+
+def test_settled_in_both_channels_gives_time(capsys):
+    settled((0.5e-9, -0.5e-9), (0.55e-9, -0.42e-9))
+    assert "time_us = 1.9950" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("awake, woken, off, fine", [
+    ((0.0, 0.0), (0.3e-9, 0.05e-9), "I", "Q"),
+    ((0.0, 0.0), (0.05e-9, -0.3e-9), "Q", "I"),
+    ((1e-9, -1e-9), (1.3e-9, -0.96e-9), "I", "Q"),
+    ((1e-9, -1e-9), (0.98e-9, -1.3e-9), "Q", "I"),
+])
+def test_one_channel_off_is_not_settled(capsys, awake, woken, off, fine):
+    with pytest.raises(measure.MeasureError, match="not settled") as raised:
+        settled(awake, woken)
+    assert f"the {off} channel" in str(raised.value)
+    assert f"the {fine} channel" not in str(raised.value)
+    assert "time_us" not in capsys.readouterr().out
+
+
+def test_opposite_errors_do_not_cancel(capsys):
+    with pytest.raises(measure.MeasureError, match="not settled") as raised:
+        settled((0.0, 0.0), (0.3e-9, -0.3e-9))
+    assert "the I channel's memory stores 0.300 nA" in str(raised.value)
+    assert "the Q channel's memory stores -0.300 nA" in str(raised.value)
+    output = capsys.readouterr().out
+    assert "stored_difference_i_na = 0.3000" in output
+    assert "stored_difference_q_na = -0.3000" in output
+    assert "time_us" not in output
