@@ -5,7 +5,8 @@
 Icarus can run only one simulation in a process, so a deck cannot hold two
 cosimulated sequencers. Each channel is therefore its own run, built from the
 cells that signoff gives ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and run in
-$SIGNOFF_DIR.
+its own folder under $SIGNOFF_DIR. The runs of a bench are started together,
+each as one single-threaded ngspice process.
 """
 
 import os
@@ -58,8 +59,8 @@ def deck(title, body, sequencer, outputs, saved="", measures=()):
     return "\n".join(lines) + "\n", sequencer
 
 
-def simulate(name, text, sequencer):
-    """Runs one deck in its own folder under $SIGNOFF_DIR and returns that folder and its log."""
+def prepare(name, text, sequencer):
+    """One deck's own folder under $SIGNOFF_DIR, with its sequencer and deck written."""
     folder = pathlib.Path(environment("SIGNOFF_DIR")) / name
     folder.mkdir(parents=True, exist_ok=True)
     build = ROOT / "build" / "rtl" / sequencer
@@ -71,13 +72,38 @@ def simulate(name, text, sequencer):
     source = (ROOT / "circuits" / "sequencer.sp").read_text()
     (folder / "sequencer.sp").write_text(re.sub(r'sim_args=\["[^"]*"\]', 'sim_args=["./cosim.vvp"]', source))
     (folder / "run.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    broken = BROKEN.search(log)
-    if done.returncode != 0 or broken:
-        raise BenchError(f"ngspice failed in {folder}: {broken[0] if broken else f'exit code {done.returncode}'}")
-    return folder, log
+    return folder
+
+
+def simulate(runs):
+    """Runs the decks {name: (text, sequencer)} as concurrent ngspice processes and returns {name: (folder, log)}."""
+    folders = {name: prepare(name, *run) for name, run in runs.items()}
+    started = {}
+    try:
+        # output goes to files, because a full pipe would stall a run while another is waited on
+        for name, folder in folders.items():
+            with open(folder / "run.out", "w") as out, open(folder / "run.err", "w") as err:
+                started[name] = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=out, stderr=err)
+        exits = {name: process.wait() for name, process in started.items()}
+    finally:
+        for process in started.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
+    results, failures = {}, []
+    for name, folder in folders.items():
+        log = (folder / "run.out").read_text(errors="replace") + (folder / "run.err").read_text(errors="replace")
+        (folder / "run.log").write_text(log)
+        (folder / "run.out").unlink()
+        (folder / "run.err").unlink()
+        broken = BROKEN.search(log)
+        if exits[name] != 0 or broken:
+            failures.append(f"ngspice failed in {folder}: {broken[0] if broken else f'exit code {exits[name]}'}")
+        results[name] = folder, log
+    if failures:
+        raise BenchError("; ".join(failures))
+    return results
 
 
 def codes(folder, name):
@@ -92,17 +118,17 @@ def awake_body(background):
 
 
 def background(applied, offset):
+    runs = {label: deck(f"background: {label}", awake_body(level), "kuriq_cosim_short.vvp", "channel.txt")
+            for label, level in (("dark", "{background}"), ("bright", "{background_max}"))}
+    done = simulate(runs)
     results = {}
-    for label, level in (("dark", "{background}"), ("bright", "{background_max}")):
-        folder, _ = simulate(label, *deck(f"background: {label}", awake_body(level), "kuriq_cosim_short.vvp", "channel.txt"))
+    for label, (folder, _) in done.items():
         results[label], _ = measure.report(f"{label}_", *codes(folder, "channel.txt"), applied, offset)
     print(f"shift_deg = {abs(measure.wrap(results['bright'] - results['dark'])):.3f}")
 
 
 def ripple(applied, offset):
-    clean_folder, _ = simulate("clean", *deck("ripple: clean", awake_body("{background}"), "kuriq_cosim_short.vvp", "channel.txt"))
-    clean, _ = measure.report("clean_", *codes(clean_folder, "channel.txt"), applied, offset)
-    shifts = []
+    runs = {"clean": deck("ripple: clean", awake_body("{background}"), "kuriq_cosim_short.vvp", "channel.txt")}
     # the ripple's rising edge comes this many degrees of ripple before the last fine sample closes
     for index, angle in enumerate((0, 45, 90, 135)):
         close = "(t_emit_rise_short - conversion_period)"
@@ -113,8 +139,13 @@ def ripple(applied, offset):
                 "vddd vddd 0 pulse({vdd - ripple_pp / 2} {vdd + ripple_pp / 2} {ripple_start} {ripple_edge} {ripple_edge}"
                 " {0.5 / ripple_frequency - ripple_edge} {1 / ripple_frequency})"]
         body += awake_body("{background}")[2:]
-        folder, _ = simulate(f"ripple_{index}", *deck(f"ripple: {angle} deg", body, "kuriq_cosim_short.vvp", "channel.txt"))
-        rippled, _ = measure.report(f"ripple_{index}_", *codes(folder, "channel.txt"), applied, offset)
+        runs[f"ripple_{index}"] = deck(f"ripple: {angle} deg", body, "kuriq_cosim_short.vvp", "channel.txt")
+    done = simulate(runs)
+
+    clean, _ = measure.report("clean_", *codes(done["clean"][0], "channel.txt"), applied, offset)
+    shifts = []
+    for index in range(4):
+        rippled, _ = measure.report(f"ripple_{index}_", *codes(done[f"ripple_{index}"][0], "channel.txt"), applied, offset)
         shifts.append(measure.wrap(rippled - clean))
         print(f"ripple_{index}_shift_signed_deg = {shifts[-1]:.3f}")
     print(f"shift_deg = {abs(measure.worst(shifts)):.3f}")
@@ -135,7 +166,7 @@ def held(channel):
 
 def wakeup(applied, offset):
     """A measurement from PD falling against one that starts awake, both on the full wake."""
-    values = {}
+    runs = {}
     for label, falls in (("awake", "0"), ("woken", "{100 * conversion_period}")):
         body = [f".param pd_fall={falls}",
                 "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
@@ -152,7 +183,11 @@ def wakeup(applied, offset):
             vectors, lines = held(channel)
             saved += vectors
             measures += lines
-        folder, log = simulate(label, *deck(f"wakeup: {label}", body, "kuriq_cosim.vvp", "channel.txt", " ".join(saved), measures))
+        runs[label] = deck(f"wakeup: {label}", body, "kuriq_cosim.vvp", "channel.txt", " ".join(saved), measures)
+    done = simulate(runs)
+
+    values = {}
+    for label, (folder, log) in done.items():
         for name in ("emit_rise", "held_i", "held_q", "pd_fall_time"):
             found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", log)
             if not found:
