@@ -2,6 +2,16 @@
 
 .param vmid=0.8 ramp_edge=1n
 
+* clock onset
+* The operating point is taken with each clock at the level that gives the mean mixer
+* current of the running clock, 0.4 V less UT ln I0(clk_amplitude/UT). The amplitude then
+* rises over two periods on a raised cosine, whose spectrum has its null at 20 MHz, so the
+* low-pass filters see no onset transient, and the level rises with it to 0.4 V, so the
+* mean mixer current never moves.
+.param onset={2 / modulation_frequency}
+.func envelope(t) {clk_amplitude * (t < onset ? 0.5 - 0.5 * cos(pi * t / onset) : 1)}
+.func mean_drop(ut, a) {ut * ln(1 + pwr(a / ut, 2) / 4 + pwr(a / ut, 4) / 64 + pwr(a / ut, 6) / 2304 + pwr(a / ut, 8) / 147456)}
+
 * light delayed by phase against CLK1, on while EMIT is high
 .subckt channel VDDA VDDD CLKC PD EMIT DONE RAMP I6 I5 I4 I3 I2 I1 I0 Q6 Q5 Q4 Q3 Q2 Q1 Q0
 + params: phase=30 background=0 ramp_i=1 ramp_q=2
@@ -12,9 +22,13 @@ bpd pdin 0 i = {background} + max(min(v(EMIT)/{vdd}, 1), 0)
 cpd pdin 0 {pd_capacitance}
 
 * reference clocks through their source resistance
-vclk1 clk1_source 0 dc 0.4 sin(0.4 {clk_amplitude} {modulation_frequency} 0 0 0)
+bclk1 clk1_source 0 v = 0.4 - mean_drop(8.617e-5 * (temper + 273.15), {clk_amplitude})
++ + mean_drop(8.617e-5 * (temper + 273.15), envelope(time))
++ + envelope(time) * sin(2 * pi * {modulation_frequency} * time)
+bclk2 clk2_source 0 v = 0.4 - mean_drop(8.617e-5 * (temper + 273.15), {clk_amplitude})
++ + mean_drop(8.617e-5 * (temper + 273.15), envelope(time))
++ + envelope(time) * cos(2 * pi * {modulation_frequency} * time)
 rclk1 clk1_source clk1 {clk_resistance}
-vclk2 clk2_source 0 dc 0.4 sin(0.4 {clk_amplitude} {modulation_frequency} 0 0 90)
 rclk2 clk2_source clk2 {clk_resistance}
 
 * conversion ramp: VMID, a 256 mV step down, 4 mV a cycle for 128 cycles

@@ -12,7 +12,7 @@ vdda vdda 0 {vdd}
 
 * bias lines from a bias cell of their own
 imb_bias 0 mb_ibias {bias_current}
-xmb_bias vdda 0 mb_ibias 0 0 mb_clk1 mb_bias_vsig mb_bias_vgb mb_nb mb_nbc mb_pb mb_pbc bias
+xmb_bias vdda 0 mb_ibias 0 0 mb_clk1 mb_bias_vsig mb_bias_vgb mb_bias_vgr mb_nb mb_nbc mb_pb mb_pbc bias
 
 * clocks at their DC level
 vmb_clk1 mb_clk1_source 0 dc 0.4
@@ -42,7 +42,7 @@ imb_probe 0 mb_sense dc 0 ac 0
 vmem_vdda mem_vdda 0 {vdd}
 vmem_pd mem_pd 0 0
 imem_bias 0 mem_ibias {bias_current}
-xmem_bias mem_vdda 0 mem_ibias mem_pd mem_pd mem_clk1 mem_vsig mem_vgb mem_nb mem_nbc mem_pb mem_pbc bias
+xmem_bias mem_vdda 0 mem_ibias mem_pd mem_pd mem_clk1 mem_vsig mem_vgb mem_vgr mem_nb mem_nbc mem_pb mem_pbc bias
 emem_vsig mem_vsig 0 mem_vgb 0 1
 vmem_clk1 mem_clk1 0 0.4
 vmem_clk2 mem_clk2 0 0.4

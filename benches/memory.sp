@@ -32,8 +32,8 @@ vholdv holdv 0 0
 ibias 0 ibias {bias_current}
 
 * bias cell and core
-xbias vdda 0 ibias pd holdv clk1 vsig vgb nb nbc pb pbc bias
-xcore vdda 0 vsig clk1 clk2 ramp cmpin nb nbc pb pbc pd preset coarse fine join cint xhold muxi muxq core
+xbias vdda 0 ibias pd holdv clk1 vsig vgb vgr nb nbc pb pbc bias
+xcore vdda 0 vsig vgr clk1 clk2 ramp cmpin nb nbc pb pbc pd track preset coarse fine join cint xhold muxi muxq core
 xwires vsig cmpin ramp vgb 0 top_wires
 
 * clocks, a third of a period later in blocks 2 and 3
@@ -82,6 +82,7 @@ vmuxq0 muxq_a 0 pwl(0 0 {t_off + offq_start*cycle} 0 {t_off + offq_start*cycle +
 + {t_off + (offq_start + dwell)*cycle} {vdd} {t_off + (offq_start + dwell)*cycle + edge} 0)
 vmuxq muxq muxq_a pulse(0 {vdd} {t0 + readq_start*cycle} {edge} {edge} {3*dwell*cycle - edge} {period} 5)
 vxhold xhold 0 0
+vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 
 * gear, because trapezoidal integration rings on the ammeter current at this step
 .options method=gear

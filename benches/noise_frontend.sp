@@ -16,7 +16,7 @@ rclk1 clk1_source clk1 {clk_resistance}
 vclk2 clk2_source 0 dc 0.4
 rclk2 clk2_source clk2 {clk_resistance}
 
-xbias vdda 0 ibias pd holdv clk1 vsig vgb nb nbc pb pbc bias
+xbias vdda 0 ibias pd holdv clk1 vsig vgb vgr nb nbc pb pbc bias
 xtia vdda_tia 0 pdin vsig vgb nb nbc pb pbc pd tia
 
 * photodiode

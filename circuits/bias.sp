@@ -1,6 +1,6 @@
 .include mixer_bias.sp
 
-.subckt bias VDDA VSS IBIAS PD HOLDV CLK1 VSIG VGB NB NBC PB PBC
+.subckt bias VDDA VSS IBIAS PD HOLDV CLK1 VSIG VGB VGR NB NBC PB PBC
 
 * power-down drive
 xpd_p pd_n PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -101,5 +101,5 @@ xhold_switch_n VSIG hold VGB VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 
 xhold_switch_p VSIG hold_n VGB VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1
 
 * mixer gate bias, its loop closed here
-xmixer_bias VDDA VSS CLK1 PD PB VGB replica_gate replica_gate mixer_bias
+xmixer_bias VDDA VSS CLK1 PD PB VGB VGR VGR mixer_bias
 .ends

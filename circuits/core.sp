@@ -3,23 +3,31 @@
 .include wires.sp
 .include mixer.sp
 .include lowpass.sp
+.include replica.sp
 .include memory.sp
 .include integrator.sp
 
 * PD has no load here: every branch of the core hangs off the bias lines, which are off while PD is high.
-.subckt core VDDA VSS VSIG CLK1 CLK2 RAMP CMPIN NB NBC PB PBC PD PRESET COARSE FINE JOIN CINT XHOLD MUXI MUXQ
+.subckt core VDDA VSS VSIG VGR CLK1 CLK2 RAMP CMPIN NB NBC PB PBC PD TRACK PRESET COARSE FINE JOIN CINT XHOLD MUXI MUXQ
+
+* replica chain for the fixed branches
+* The replica mixer's gate sits on the mixer-bias loop's own replica follower, at the
+* level of VGB, so CLK1 coupled through its gate never reaches VGB or VSIG.
+xmixr dr VGR CLK1 VSS mixer
+xlpr VDDA VSS dr xr NB PBC lowpass
+xrep VDDA VSS xr gm1 NBC TRACK replica
 
 * in-phase channel
 xmixi di VSIG CLK1 VSS mixer
 xlpi VDDA VSS di xi NB PBC lowpass
-xmemi VDDA VSS xi xi RAMP g2i g3i NB NBC PB PRESET COARSE FINE memory
+xmemi VDDA VSS xi xi RAMP gm1 g2i g3i NB NBC PB PRESET COARSE FINE memory
 xinti VDDA VSS xi RAMP CMPIN JOIN CINT XHOLD MUXI integrator
 
 * quadrature channel
 xmixq dq VSIG CLK2 VSS mixer
 xlpq VDDA VSS dq xq NB PBC lowpass
-xmemq VDDA VSS xq xq RAMP g2q g3q NB NBC PB PRESET COARSE FINE memory
+xmemq VDDA VSS xq xq RAMP gm1 g2q g3q NB NBC PB PRESET COARSE FINE memory
 xintq VDDA VSS xq RAMP CMPIN JOIN CINT XHOLD MUXQ integrator
 
-xwires VSS VSIG CLK1 CLK2 RAMP CMPIN di dq xi xq g2i g3i g2q g3q core_wires
+xwires VSS VSIG CLK1 CLK2 RAMP CMPIN di dq xi xq g2i g3i g2q g3q dr xr gm1 core_wires
 .ends core

@@ -3,23 +3,36 @@
 .subckt lowpass VDDA VSS IN OUT NB PBC
 
 * mixer load, referred to VDDA
+* 1.3 Mohm with 45 fF and the mixer drain: first pole at 1.8 MHz
 xr1 VDDA IN VDDA sky130_fd_pr__res_xhigh_po_0p35 l=176
-xc1 IN VDDA sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
+xc1 IN VDDA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * first buffered section
+* gm/ID 24 at 26 nA/um, L=1; the body sits on the source in its own p-well
 xf1 VDDA IN f1 f1 sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+* 1 uA from NB
 xs1 f1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xr2 f1 n2 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=88
+xr2 f1 n2 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=125
+* pole at 1.8 MHz
 xc2 n2 VDDA sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * second buffered section
+* gm/ID 24, L=1
 xf2 VDDA n2 f2 f2 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+* 0.5 uA from NB
 xs2 f2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xr3 f2 n3 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=88
-xc3 n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2
+xr3 f2 n3 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=125
+* with the output gate: pole at 1.8 MHz
+xc3 n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * voltage back to current
-xrs VDDA ps VDDA sky130_fd_pr__res_xhigh_po_0p35 l=40
-xout pd n3 ps VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xcas OUT PBC pd pd sky130_fd_pr__pfet_01v8 W=30 L=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
+* The output device is wide so that it stays in weak inversion: its 1/gm is then a
+* small, stable part of the degeneration, and gain and output current vary little
+* over corners (3.5 to 3.9, 0.84 to 1.05 uA).
+xrs VDDA ps VDDA sky130_fd_pr__res_xhigh_po_0p35 l=28
+* gm/ID 17 at 57 nA/um, L=2
+xout pd n3 ps VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
+* gm/ID 17, W/L 40 keeps 0.13 V across the output device at ss; short, so that it
+* loads X little when X leaves its range; the body sits on the source in its own well
+xcas OUT PBC pd pd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=2.9 as=5.8 pd=20.58 ps=41.16 nf=2
 .ends lowpass

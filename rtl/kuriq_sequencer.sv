@@ -10,6 +10,7 @@ module kuriq_sequencer
   output logic [CODE_BITS-1:0] I,
   output logic [CODE_BITS-1:0] Q,
   output logic                 HOLDV,
+  output logic                 TRACK,
   output logic                 PRESET,
   output logic                 COARSE,
   output logic                 FINE,
@@ -82,21 +83,22 @@ module kuriq_sequencer
 
   // controls, decoded from the next state so that they change with it
   logic emit_next, ready_next, done_next;
-  logic holdv_next, preset_next, coarse_next, fine_next, join_next, cint_next;
+  logic holdv_next, track_next, preset_next, coarse_next, fine_next, join_next, cint_next;
   logic xhold_next, pre_next, muxi_next, muxq_next;
 
   always_comb begin
     {emit_next, ready_next, done_next} = '0;
-    {holdv_next, preset_next, coarse_next, fine_next, join_next, cint_next} = '0;
+    {holdv_next, track_next, preset_next, coarse_next, fine_next, join_next, cint_next} = '0;
     {xhold_next, pre_next, muxi_next, muxq_next} = '0;
     ready_next = 1'b1;
 
     case (step_next)
-      // powered down: M2 in the sampling loop and M3 preset, as in wake, so
-      // the memory comes up with its loop already closed
+      // powered down: M1 tracking, M2 diode-connected and M3 preset, as in
+      // wake, so the memory comes up with every gate on its write path
       STEP_OFF: begin
         ready_next  = 1'b0;
         holdv_next  = 1'b1;
+        track_next  = 1'b1;
         preset_next = 1'b1;
         coarse_next = 1'b1;
         cint_next   = 1'b1;
@@ -104,6 +106,7 @@ module kuriq_sequencer
       STEP_WAKE: begin
         ready_next  = 1'b0;
         holdv_next  = cycle_next < CYCLE_BITS'(HOLDV_CYCLES);
+        track_next  = 1'b1;
         preset_next = 1'b1;
         coarse_next = 1'b1;
         cint_next   = 1'b1;
@@ -161,13 +164,14 @@ module kuriq_sequencer
     if (PD) begin
       {EMIT, READY, DONE} <= '0;
       {FINE, JOIN} <= '0;
-      {HOLDV, PRESET, COARSE, CINT} <= '1;
+      {HOLDV, TRACK, PRESET, COARSE, CINT} <= '1;
       {XHOLD, PRE, MUXI, MUXQ} <= '0;
     end else begin
       EMIT   <= emit_next;
       READY  <= ready_next;
       DONE   <= done_next;
       HOLDV  <= holdv_next;
+      TRACK  <= track_next;
       PRESET <= preset_next;
       COARSE <= coarse_next;
       FINE   <= fine_next;
