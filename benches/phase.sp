@@ -9,11 +9,16 @@ KURIQ phase: one measurement at one light delay, started awake
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vpd pd 0 0
-vclkc clkc 0 pulse(0 {vdd} {conversion_period / 2 - 0.1n} 0.2n 0.2n {conversion_period / 2 - 0.2n} {conversion_period})
+* a sine about the bridge threshold crosses it where the square clock's edges did, and sets no
+* breakpoints. Each corner of a square clock restarted the time step at a few picoseconds.
+vclkc clkc 0 sin({vdd / 2} {vdd / 2} {1 / conversion_period} 0 0 180)
 
 xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1 q0 channel
 + phase={phase} background={background} ramp_i={t_ramp_i_step_short} ramp_q={t_ramp_q_step_short}
 
+* ngspice lowers trtol to 1 when XSPICE devices are present. Without the clock's breakpoints the
+* integrator tops need 0.25 to stay within 0.4 mV. KLU breaks .noise, so it is set here and not in [spice].
+.options klu trtol=0.25
 .tran 1n {t_done_short + 30 * conversion_period} 0 1n
 .meas tran supply_avg avg i(vdda) from={t_ready_short} to={t_ramp_q_return_short}
 .meas tran supply_ua param='-supply_avg * 1e6'

@@ -18,7 +18,9 @@ from kuriq import measure
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SIGNALS = "done emit ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1 q0"
-CLOCK = "vclkc clkc 0 pulse(0 {vdd} {conversion_period / 2 - 0.1n} 0.2n 0.2n {conversion_period / 2 - 0.2n} {conversion_period})"
+# the clock and options of benches/phase.sp
+CLOCK = "vclkc clkc 0 sin({vdd / 2} {vdd / 2} {1 / conversion_period} 0 0 180)"
+OPTIONS = ".options klu trtol=0.25"
 CHANNEL = ("xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1 q0 channel\n"
            "+ phase={{phase}} background={background} ramp_i={ramp_i} ramp_q={ramp_q}")
 # ngspice reports these and carries on with a broken run
@@ -87,7 +89,7 @@ def codes(folder, name):
 def awake_body(background):
     return ["vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vpd pd 0 0", CLOCK,
             CHANNEL.format(background=background, ramp_i="{t_ramp_i_step_short}", ramp_q="{t_ramp_q_step_short}"),
-            ".tran 1n {t_done_short + 30 * conversion_period} 0 1n"]
+            OPTIONS, ".tran 1n {t_done_short + 30 * conversion_period} 0 1n"]
 
 
 def background(applied, offset):
@@ -127,7 +129,7 @@ def wakeup(applied, offset):
                 "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
                 "vpd pd 0 0" if falls == "0" else "vpd pd 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 0.2n} 0)", CLOCK,
                 CHANNEL.format(background="{background}", ramp_i="{t_ramp_i_step + pd_fall}", ramp_q="{t_ramp_q_step + pd_fall}"),
-                ".tran 1n {t_done + pd_fall + 30 * conversion_period} 0 1n",
+                OPTIONS, ".tran 1n {t_done + pd_fall + 30 * conversion_period} 0 1n",
                 ".meas tran emit_rise when v(emit)={vdd / 2} rise=1",
                 # net current into X and Cint while both are held at RAMP in the settle step
                 ".meas tran held avg i(v.xchannel.vramp) from={t_emit_rise + 40 * conversion_period + pd_fall} to={t_cint_open + pd_fall}",
