@@ -147,7 +147,43 @@ vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 .meas tran residue_na param='2e9/3*sqrt(pow(i1_mid - (i2_mid + i3_mid)/2, 2) + 0.75*pow(i2_mid - i3_mid, 2))'
 .meas tran residue_na param='2e9/3*sqrt(pow(q1_mid - (q2_mid + q3_mid)/2, 2) + 0.75*pow(q2_mid - q3_mid, 2))'
 
-.save i(vread)
+* write ranges in block 0, at the close of the last fine sample of each channel
+* M2 must stay well above zero and its cascode saturated, M3 within its amplifier's range
+.param w_close={t0 + fine2_end*cycle} w_span={5*cycle}
+.meas tran m1_i avg @m.xcore.xmemi.xm1a.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
+.meas tran m2_i avg @m.xcore.xmemi.xm2.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
+.meas tran m3_i avg @m.xcore.xmemi.xm3.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
+.meas tran m2_q avg @m.xcore.xmemq.xm2.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
+.meas tran m3_q avg @m.xcore.xmemq.xm3.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
+.meas tran m1_na param='4e9*m1_i'
+.meas tran m2_na param='1e9*m2_i'
+.meas tran m2_na param='1e9*m2_q'
+.meas tran m3_na param='1e9*m3_i'
+.meas tran m3_na param='1e9*m3_q'
+* M3 rests at about 33 nA with the amplifier balanced and spans 0 to about 90 nA
+.meas tran m3_low_left_na param='1e9*min(m3_i, m3_q)'
+
+* headroom of the coarse write: X over the cascode source, and the cascode source over M2's source
+.param c_close={t0 + coarse2_end*cycle}
+.meas tran c_x find v(xcore.xi) at={c_close}
+.meas tran c_m2 find v(xcore.xmemi.m2) at={c_close}
+.meas tran c_s2 find v(xcore.xmemi.s2) at={c_close}
+.meas tran m2_cascode_mv param='1e3*(c_x - c_m2)'
+.meas tran m2_drain_mv param='1e3*(c_m2 - c_s2)'
+
+* low-pass: second follower output, output device and cascode headroom at X = VMID
+.meas tran n3_v find v(xcore.xlpi.n3) at={w_close}
+.meas tran ps_v find v(xcore.xlpi.ps) at={w_close}
+.meas tran pd_v find v(xcore.xlpi.pd) at={w_close}
+.meas tran output_mv param='1e3*(ps_v - pd_v)'
+.meas tran output_cascode_mv param='1e3*(pd_v - vmid)'
+* X's range: the cascode leaves saturation some 0.15 V below its source
+.meas tran x_ceiling_v param='pd_v - 0.15'
+
+.save i(vread) v(xcore.xi) v(xcore.xmemi.m2) v(xcore.xmemi.s2) v(xcore.xlpi.n3) v(xcore.xlpi.ps) v(xcore.xlpi.pd)
++ @m.xcore.xmemi.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmemi.xm2.msky130_fd_pr__nfet_01v8[id]
++ @m.xcore.xmemi.xm3.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmemq.xm2.msky130_fd_pr__nfet_01v8[id]
++ @m.xcore.xmemq.xm3.msky130_fd_pr__nfet_01v8[id]
 
 .control
 set num_threads=1

@@ -16,11 +16,14 @@ PHASES = [30, 120, 210, 300]
 def untrimmed(out):
     """{phase: untrimmed error} from the logs of a phase run at tt."""
     found = {}
-    for log in sorted(pathlib.Path(out).glob("spec/phase/*/*.log")):
-        point = re.search(r"phase=([-\d.e+]+)", log.parent.name)
+    for log in sorted(pathlib.Path(out).glob("spec/phase/*/post.log")):
+        point = re.fullmatch(r"tt_phase_([-\d.]+)", log.parent.name)
+        if not point:
+            continue
         value = re.search(r"(?m)^untrimmed_deg = (\S+)$", log.read_text(errors="replace"))
-        if point and value:
-            found[float(point[1])] = float(value[1])
+        if not value:
+            sys.exit(f"trim: {log} has no untrimmed error")
+        found[float(point[1])] = float(value[1])
     return found
 
 
@@ -30,7 +33,9 @@ def main():
     parser.add_argument("--reuse", action="store_true", help="read an earlier run in --out instead of simulating")
     arguments = parser.parse_args()
     if not arguments.reuse:
-        done = subprocess.run(["signoff", "sim", "signoff/kuriq.toml", "phase", "--corner", "tt", "--out", arguments.out], cwd=ROOT)
+        command = ["signoff", "sim", "signoff/kuriq.toml", "phase", "--corner", "tt", "--samples", "0",
+                   "--at", "phase=" + ",".join(str(phase) for phase in PHASES), "--out", arguments.out]
+        done = subprocess.run(command, cwd=ROOT)
         if done.returncode != 0:
             sys.exit(f"trim: the phase runs failed (exit {done.returncode})")
     errors = untrimmed(ROOT / arguments.out)
