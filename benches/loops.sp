@@ -1,10 +1,15 @@
-KURIQ loops: loop gain of the mixer-bias replica loop and of the memory sampling loops
+KURIQ loops: loop gain of the mixer-bias replica loop and of the memory write loops
 .include ../circuits/bias.sp
 .include ../circuits/wires.sp
 .include ../circuits/mixer.sp
 .include ../circuits/lowpass.sp
+.include ../circuits/replica.sp
 .include ../circuits/memory.sp
 .include ../circuits/integrator.sp
+
+* Two loops are left out because they close inside a cell, with no pair of ports
+* to put a probe between: the replica diode (cascode drain and diode gates are both
+* IN of replica) and the comparator offset storage during PRE (g1 and g2).
 
 * mixer-bias replica loop
 
@@ -33,148 +38,150 @@ rmb_load_q vdda mb_drain_q 1meg
 vmb_probe mb_drive mb_sense dc 0 ac 0
 imb_probe 0 mb_sense dc 0 ac 0
 
-* memory sampling loops of the in-phase channel
+* in-phase channel with its replica chain
 
-* The in-phase channel of the core is built from its blocks so that the loop can
-* be broken at the amplifier input (mem_sense), a gate, by voltage and current
-* injection (Middlebrook). The clocks sit at their DC level; the mixer-bias loop
-* then sets VGB for the same mixer current as with the clocks running.
 vmem_vdda mem_vdda 0 {vdd}
 vmem_pd mem_pd 0 0
+vmem_holdv mem_holdv 0 0
 imem_bias 0 mem_ibias {bias_current}
-xmem_bias mem_vdda 0 mem_ibias mem_pd mem_pd mem_clk1 mem_vsig mem_vgb mem_vgr mem_nb mem_nbc mem_pb mem_pbc bias
+xmem_bias mem_vdda 0 mem_ibias mem_pd mem_holdv mem_clk1 mem_vsig mem_vgb mem_vgr mem_nb mem_nbc mem_pb mem_pbc bias
+* VSIG at VGB, as the TIA leaves it with no light
 emem_vsig mem_vsig 0 mem_vgb 0 1
 vmem_clk1 mem_clk1 0 0.4
 vmem_clk2 mem_clk2 0 0.4
 vmem_ramp mem_ramp 0 0.8
 vmem_cmpin mem_cmpin 0 0.8
-vmem_low mem_low 0 0
 
-* control levels, altered between the configurations
+* controls, altered between the steps
+vmem_track mem_track 0 {vdd}
 vmem_preset mem_preset 0 {vdd}
 vmem_coarse mem_coarse 0 {vdd}
 vmem_fine mem_fine 0 0
+vmem_cint mem_cint 0 {vdd}
+vmem_low mem_low 0 0
+
+xmem_replica_mixer mem_replica_drain mem_vgr mem_clk1 0 mixer
+xmem_replica_lowpass mem_vdda 0 mem_replica_drain mem_replica_x mem_nb mem_pbc lowpass
+xmem_replica mem_vdda 0 mem_replica_x mem_gm1 mem_nbc mem_track replica
 
 xmem_mixer mem_drain mem_vsig mem_clk1 0 mixer
 xmem_lowpass mem_vdda 0 mem_drain mem_x mem_nb mem_pbc lowpass
-xmem_memory mem_vdda 0 mem_x mem_sense mem_ramp mem_g2 mem_g3 mem_nb mem_nbc mem_pb mem_preset mem_coarse mem_fine memory
-xmem_integrator mem_vdda 0 mem_x mem_ramp mem_cmpin mem_low mem_low mem_low mem_low integrator
-xmem_wires 0 mem_vsig mem_clk1 mem_clk2 mem_ramp mem_cmpin mem_drain mem_drain_q mem_x mem_x_q mem_g2 mem_g3 mem_g2_q mem_g3_q core_wires
+xmem_memory mem_vdda 0 mem_x mem_sense mem_ramp mem_gm1 mem_g2 mem_g3 mem_nb mem_nbc mem_pb
++ mem_preset mem_coarse mem_fine memory
+xmem_integrator mem_vdda 0 mem_x mem_ramp mem_cmpin mem_low mem_cint mem_low mem_low integrator
 
-* A held gate keeps the voltage that the previous configuration left on it: the
-* hold sources are set from that operating point, through 1 Gohm (a 1.6 kHz
-* corner on the fine capacitor, far below the loops).
-vmem_hold2 mem_hold2 0 0.6
-rmem_hold2 mem_hold2 mem_g2 1g
-vmem_hold3 mem_hold3 0 0.6
-rmem_hold3 mem_hold3 mem_g3 1g
+xmem_core_wires 0 mem_vsig mem_clk1 mem_clk2 mem_ramp mem_cmpin mem_drain 0 mem_x 0 mem_g2 mem_g3 0 0
++ mem_replica_drain mem_replica_x mem_gm1 core_wires
+xmem_top_wires mem_vsig mem_cmpin mem_ramp mem_vgb 0 top_wires
 
-* loop-breaking probe
-vmem_probe mem_sense mem_x dc 0 ac 1
-imem_probe 0 mem_sense dc 0 ac 0
+* held gates
+* Each gate off its write path is held at the level of the step before, from a
+* source through 1 Gohm. That is 1 mV per pA of junction leakage, and its corner on
+* the gate capacitors lies below the sweep.
+vmem_gm1_hold mem_gm1_hold 0 0.6
+rmem_gm1_hold mem_gm1_hold mem_gm1 1g
+vmem_g2_hold mem_g2_hold 0 0.6
+rmem_g2_hold mem_g2_hold mem_g2 1g
+vmem_g3_hold mem_g3_hold 0 0.6
+rmem_g3_hold mem_g3_hold mem_g3 1g
+
+* coarse probe from X to G2
+* With COARSE low the probe alone joins G2 to X. Its series resistor is opened for
+* the fine sample, where G2 is held.
+vmem_coarse_probe mem_x mem_coarse_close dc 0 ac 0
+rmem_coarse_close mem_coarse_close mem_g2 1m
+imem_coarse_probe 0 mem_g2 dc 0 ac 0
+
+* fine probe from X to SENSE, the amplifier gate
+vmem_fine_probe mem_x mem_sense dc 0 ac 0
+imem_fine_probe 0 mem_sense dc 0 ac 0
+
 .nodeset v(mem_x)=0.8
 
 .control
 set num_threads=1
 save all
+
+* mixer-bias loop
 op
 alter vmb_probe acmag=1
-alter imb_probe acmag=0
 ac dec 40 1k 1g
 alter vmb_probe acmag=0
 alter imb_probe acmag=1
 ac dec 40 1k 1g
-let mb_tv = -ac1.v(mb_drive)/ac1.v(mb_sense)
-let mb_ti = -ac2.i(vmb_probe)/(1 + ac2.i(vmb_probe))
-let mb_loop = (mb_tv*mb_ti - 1)/(mb_tv + mb_ti + 2)
-let mb_gain_db = db(mb_loop)
-let mb_phase_deg = 180/pi*cph(mb_loop)
-meas ac mb_dc_gain_db find mb_gain_db at=1k
-meas ac mb_crossover_hz when mb_gain_db=0 fall=1
-meas ac mb_crossover_phase find mb_phase_deg when mb_gain_db=0 fall=1
-let phase_margin_deg = 180 + mb_crossover_phase
-let mb_unity_mhz = mb_crossover_hz/1e6
-print mb_unity_mhz
+alter imb_probe acmag=0
+let tv = -ac1.v(mb_drive)/ac1.v(mb_sense)
+let ti = -ac2.i(vmb_probe)/(1 + ac2.i(vmb_probe))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac mb_crossover_hz when loop_db=0 fall=1
+meas ac mb_crossover_deg find loop_deg when loop_db=0 fall=1
+let phase_margin_deg = 180 + mb_crossover_deg
+let bias_loop_crossover_mhz = mb_crossover_hz/1e6
 print phase_margin_deg
+print bias_loop_crossover_mhz
+unlet phase_margin_deg
 
-
-* first coarse sample: fine gate preset
+* wake: GM1 tracking, G2 diode-connected, G3 preset
 op
-let mem_tmp = v(mem_vdda)
-set mem_vdd_level = $&mem_tmp
-let mem_tmp = v(mem_g3)
-set mem_g3_level = $&mem_tmp
-ac dec 40 1k 1g
-let mem_tv = -v(mem_x)/v(mem_sense)
-alter vmem_probe acmag=0
-alter imem_probe acmag=1
-ac dec 40 1k 1g
-let mem_ratio = -i(vmem_probe)/(1 - i(vmem_probe))
-let mem_h = (ac3.mem_tv*mem_ratio + 1)/(mem_ratio - 1)
-let mem_t = mem_h/(1 + ac3.mem_tv - mem_h)
-let mem_tdb = vdb(mem_t)
-let mem_tph = 180/pi*cph(mem_t)
-meas ac mem_ugb_first when mem_tdb=0 fall=1
-meas ac mem_phase_first find mem_tph when mem_tdb=0 fall=1
-let phase_margin_deg = mem_phase_first + 180
-print phase_margin_deg
-let crossover_mhz = mem_ugb_first/1e6
-print crossover_mhz
+let level = v(mem_vdda)
+set vdd_level = $&level
+let level = v(mem_gm1)
+set gm1_level = $&level
+let level = v(mem_g3)
+set g3_level = $&level
 
-* second coarse sample: fine gate held
-alter vmem_preset dc=0
-alter vmem_hold3 dc=$mem_g3_level
-alter vmem_probe acmag=1
-alter imem_probe acmag=0
-op
-let mem_tmp = v(mem_g2)
-set mem_g2_level = $&mem_tmp
-ac dec 40 1k 1g
-let mem_tv = -v(mem_x)/v(mem_sense)
-alter vmem_probe acmag=0
-alter imem_probe acmag=1
-ac dec 40 1k 1g
-let mem_ratio = -i(vmem_probe)/(1 - i(vmem_probe))
-let mem_h = (ac5.mem_tv*mem_ratio + 1)/(mem_ratio - 1)
-let mem_t = mem_h/(1 + ac5.mem_tv - mem_h)
-let mem_tdb = vdb(mem_t)
-let mem_tph = 180/pi*cph(mem_t)
-meas ac mem_ugb_coarse when mem_tdb=0 fall=1
-meas ac mem_phase_coarse find mem_tph when mem_tdb=0 fall=1
-let phase_margin_deg = mem_phase_coarse + 180
-print phase_margin_deg
-let crossover_mhz = mem_ugb_coarse/1e6
-print crossover_mhz
-
-* fine sample: coarse gate held
+* coarse write, the diode closed through the probe alone
+* PRESET stays high, as in the first coarse sample, so G3 is kept at ref.
+alter vmem_track dc=0
+alter vmem_gm1_hold dc=$gm1_level
+alter vmem_g3_hold dc=$g3_level
 alter vmem_coarse dc=0
-alter vmem_fine dc=$mem_vdd_level
-alter vmem_hold2 dc=$mem_g2_level
-alter vmem_probe acmag=1
-alter imem_probe acmag=0
 op
+let level = v(mem_g2)
+set g2_level = $&level
+alter vmem_coarse_probe acmag=1
 ac dec 40 1k 1g
-let mem_tv = -v(mem_x)/v(mem_sense)
-alter vmem_probe acmag=0
-alter imem_probe acmag=1
+alter vmem_coarse_probe acmag=0
+alter imem_coarse_probe acmag=1
 ac dec 40 1k 1g
-let mem_ratio = -i(vmem_probe)/(1 - i(vmem_probe))
-let mem_h = (ac7.mem_tv*mem_ratio + 1)/(mem_ratio - 1)
-let mem_t = mem_h/(1 + ac7.mem_tv - mem_h)
-let mem_tdb = vdb(mem_t)
-let mem_tph = 180/pi*cph(mem_t)
-meas ac mem_ugb_fine when mem_tdb=0 fall=1
-meas ac mem_phase_fine find mem_tph when mem_tdb=0 fall=1
-let phase_margin_deg = mem_phase_fine + 180
+alter imem_coarse_probe acmag=0
+let tv = -ac3.v(mem_x)/ac3.v(mem_g2)
+let ti = -ac4.i(vmem_coarse_probe)/(1 + ac4.i(vmem_coarse_probe))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac coarse_crossover_hz when loop_db=0 fall=1
+meas ac coarse_crossover_deg find loop_deg when loop_db=0 fall=1
+let phase_margin_deg = 180 + coarse_crossover_deg
+let coarse_crossover_mhz = coarse_crossover_hz/1e6
 print phase_margin_deg
-let crossover_mhz = mem_ugb_fine/1e6
-print crossover_mhz
-let mem_closed = mem_t/(1 + mem_t)
-meas ac mem_bandwidth_fine when vdb(mem_closed)=-3
-meas ac mem_rejection_fine find vdb(mem_closed) at=20meg
-let fine_bandwidth_mhz = mem_bandwidth_fine/1e6
-print fine_bandwidth_mhz
-let fine_20mhz_db = mem_rejection_fine
-print fine_20mhz_db
+print coarse_crossover_mhz
+unlet phase_margin_deg
+
+* fine write, G2 held
+alter vmem_g2_hold dc=$g2_level
+alter rmem_coarse_close r=1e15
+alter vmem_preset dc=0
+alter vmem_fine dc=$vdd_level
+op
+alter vmem_fine_probe acmag=1
+ac dec 40 1k 1g
+alter vmem_fine_probe acmag=0
+alter imem_fine_probe acmag=1
+ac dec 40 1k 1g
+alter imem_fine_probe acmag=0
+let tv = -ac5.v(mem_x)/ac5.v(mem_sense)
+let ti = -ac6.i(vmem_fine_probe)/(1 + ac6.i(vmem_fine_probe))
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac fine_crossover_hz when loop_db=0 fall=1
+meas ac fine_crossover_deg find loop_deg when loop_db=0 fall=1
+let phase_margin_deg = 180 + fine_crossover_deg
+let fine_crossover_mhz = fine_crossover_hz/1e6
+print phase_margin_deg
+print fine_crossover_mhz
 .endc
 .end
