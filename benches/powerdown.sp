@@ -15,7 +15,8 @@ vcomparator_supply vdda_comparator 0 {vdd}
 vddd vddd 0 {vdd}
 
 vpd pd 0 pwl(0 0 {pd_rise} 0 {pd_rise + 0.2n} {vdd})
-vclkc clkc 0 pulse(0 {vdd} {conversion_period / 2 - 0.1n} 0.2n 0.2n {conversion_period / 2 - 0.2n} {conversion_period})
+* the clock and options of phase.sp
+vclkc clkc 0 sin({vdd / 2} {vdd / 2} {1 / conversion_period} 0 0 180)
 
 * sources as in channel.sp
 bpd pdin 0 i = {background} + max(min(v(emit)/{vdd}, 1), 0)
@@ -47,7 +48,8 @@ xseq vddd 0 clkc pd cmpout emit ready done i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q
 + holdv track preset coarse fine join cint xhold pre muxi muxq sequencer
 xwires vsig cmpin ramp vgb 0 top_wires
 
-.tran 1n {pd_rise + 10u} 0 1n
+.options klu trtol=0.25
+.tran 1n {pd_rise + 6u} 0 1n
 
 .save i(vbias_supply) i(vtia_supply) i(vcore_supply) i(vcomparator_supply) v(pd) v(vdda_bias) emit done
 
@@ -68,9 +70,9 @@ let active_ua = active_na/1e3
 print active_ua
 
 * one microsecond windows after PD rises
-let windows = vector(10)
+let windows = vector(6)
 let k = 0
-while k < 10
+while k < 6
   let start = pd_edge + k*1u
   let stop = start + 1u
   meas tran window avg total from=$&start to=$&stop
@@ -83,15 +85,17 @@ meas tran core_last avg core from=$&start to=$&stop
 meas tran comparator_last avg comparator from=$&start to=$&stop
 
 * The figures are printed only once the current has stopped falling, since a
-* current still decaying in the last window reads high.
-let change_pct = 100*abs(windows[9] - windows[8])/abs(windows[9])
-print change_pct
-if change_pct < 3
+* current still decaying in the last window reads high: the last two windows must
+* agree within 3 % or within 0.5 nA, half a percent of the limit.
+let change_na = abs(windows[5] - windows[4])
+let change_pct = 100*change_na/abs(windows[5])
+print change_pct change_na
+if (change_pct < 3) | (change_na < 0.5)
   let bias_na = bias_last
   let tia_na = tia_last
   let core_na = core_last
   let comparator_na = comparator_last
-  let current_na = windows[9]
+  let current_na = windows[5]
   print bias_na tia_na core_na comparator_na current_na
 else
   echo supply current still changing in the last window

@@ -35,9 +35,9 @@ def main():
     if not arguments.reuse:
         command = ["signoff", "sim", "signoff/kuriq.toml", "phase", "--corner", "tt", "--samples", "0",
                    "--at", "phase=" + ",".join(str(phase) for phase in PHASES), "--out", arguments.out]
-        done = subprocess.run(command, cwd=ROOT)
-        if done.returncode != 0:
-            sys.exit(f"trim: the phase runs failed (exit {done.returncode})")
+        # signoff exits non-zero on a missed row, which the untrimmed runs may well be;
+        # a run that failed leaves no untrimmed error and stops the search below
+        subprocess.run(command, cwd=ROOT)
     errors = untrimmed(ROOT / arguments.out)
     missing = [phase for phase in PHASES if phase not in errors]
     if missing:
