@@ -18,26 +18,9 @@ vpd pd 0 pwl(0 0 {pd_rise} 0 {pd_rise + 0.2n} {vdd})
 * the clock and options of phase.sp
 vclkc clkc 0 sin({vdd / 2} {vdd / 2} {1 / conversion_period} 0 0 180)
 
-* sources as in channel.sp
-bpd pdin 0 i = {background} + max(min(v(emit)/{vdd}, 1), 0)
-+ * ({pd_mean} + {pd_amplitude} * sin(2 * pi * {modulation_frequency} * time - {phase} * pi / 180))
-cpd pdin 0 {pd_capacitance}
-bclk1 clk1_source 0 v = 0.4 - mean_drop(8.617e-5 * (temper + 273.15), {clk_amplitude})
-+ + mean_drop(8.617e-5 * (temper + 273.15), envelope(time))
-+ + envelope(time) * sin(2 * pi * {modulation_frequency} * time)
-bclk2 clk2_source 0 v = 0.4 - mean_drop(8.617e-5 * (temper + 273.15), {clk_amplitude})
-+ + mean_drop(8.617e-5 * (temper + 273.15), envelope(time))
-+ + envelope(time) * cos(2 * pi * {modulation_frequency} * time)
-rclk1 clk1_source clk1 {clk_resistance}
-rclk2 clk2_source clk2 {clk_resistance}
-vramp ramp_source 0 pwl(0 {vmid} {t_ramp_i_step_short} {vmid} {t_ramp_i_step_short + ramp_edge} {vmid - 0.256}
-+ {t_ramp_i_step_short + 128 * conversion_period} {vmid + 0.256}
-+ {t_ramp_i_step_short + 128 * conversion_period + ramp_edge} {vmid}
-+ {t_ramp_q_step_short} {vmid} {t_ramp_q_step_short + ramp_edge} {vmid - 0.256}
-+ {t_ramp_q_step_short + 128 * conversion_period} {vmid + 0.256}
-+ {t_ramp_q_step_short + 128 * conversion_period + ramp_edge} {vmid})
-rramp ramp_source ramp {ramp_resistance}
-ibias 0 ibias {bias_current}
+* the specification's sources
+xstimulus emit pdin clk1 clk2 ramp ibias stimulus phase={phase} background={background}
++ ramp_i={t_ramp_i_step_short} ramp_q={t_ramp_q_step_short}
 
 * channel, wired as kuriq
 xbias vdda_bias 0 ibias pd holdv clk1 vsig vgb vgr nb nbc pb pbc bias
@@ -86,11 +69,11 @@ meas tran comparator_last avg comparator from=$&start to=$&stop
 
 * The figures are printed only once the current has stopped falling, since a
 * current still decaying in the last window reads high: the last two windows must
-* agree within 3 % or within 0.5 nA, half a percent of the limit.
-let change_na = abs(windows[5] - windows[4])
-let change_pct = 100*change_na/abs(windows[5])
-print change_pct change_na
-if (change_pct < 3) | (change_na < 0.5)
+* agree within 2 nA, 2 % of the limit. What is left of a falling tail then only
+* lowers the settled current below the figure.
+let change_na = windows[4] - windows[5]
+print change_na
+if abs(change_na) < 2
   let bias_na = bias_last
   let tia_na = tia_last
   let core_na = core_last

@@ -8,7 +8,9 @@ xr1 VDDA IN VDDA sky130_fd_pr__res_xhigh_po_0p35 l=176
 xc1 IN VDDA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
 
 * first buffered section
-* gm/ID 24 at 26 nA/um, L=1; the body sits on the source in its own p-well
+* gm/ID 24 at 26 nA/um, L=1
+* The follower bodies sit on their sources, each in its own p-well over a deep n-well
+* that the drawn core carries, so body effect leaves n3 its headroom at ss_cold.
 xf1 VDDA IN f1 f1 sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 * 1 uA from NB
 xs1 f1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -17,7 +19,7 @@ xr2 f1 n2 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=125
 xc2 n2 VDDA sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
 
 * second buffered section
-* gm/ID 24, L=1
+* gm/ID 24, L=1, body on source over the deep n-well
 xf2 VDDA n2 f2 f2 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 * 0.5 uA from NB
 xs2 f2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

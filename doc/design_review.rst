@@ -106,8 +106,10 @@ Plan review
      - The mismatch row names its corner.
      - A whole sign-off run.
 
-Second review
--------------
+Second review of the plan
+-------------------------
+
+Its four cases are numbered S1 to S4 here.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +120,7 @@ Second review
      - Severity
      - Fix
      - Covered by
-   * - 13
+   * - S1
      - Noise present at the closing edge of the last fine sample is frozen in the
        memory and integrated as signal. Transient runs are silent, so no row shows
        it.
@@ -131,7 +133,7 @@ Second review
        noise has not been estimated. Still open, and listed.
      - ``make noise`` (an estimate from ``.noise``, weighted by the memory's
        double sampling and the integration window), not a row.
-   * - 14
+   * - S2
      - After a measurement at ff_hot, PD rising leaves VGB charged, and both mixers
        keep drawing current. A bench that starts with PD high cannot show it.
      - blocks
@@ -139,7 +141,7 @@ Second review
        The mixers then draw 3 pA at ff_hot in a bias and TIA deck.
      - ``powerdown``, which raises PD in the middle of an integration. The row is
        still missed at 311 nA at ff_hot, from a branch not yet found.
-   * - 15
+   * - S3
      - RAMP has no timing reference on a pin. PD is asynchronous, so a user
        counting from PD falling can be a cycle off, which costs 2 deg or more.
      - degrades
@@ -147,10 +149,124 @@ Second review
        releases its reset through a two-flip-flop synchroniser. The measurement
        code fails a run whose RAMP steps are not where the package puts them.
      - Measurement-code test with a ramp one cycle late. Every phase run.
-   * - 16
+   * - S4
      - The memory stores the supply ripple present at one instant, so one ripple
        phase can hide the error.
      - degrades
      - The ``ripple`` bench runs four ripple phases 45 deg apart, referred to the
        closing edge of the last fine sample, and reports the largest shift.
      - ``ripple_shift``.
+
+Review of the first circuit
+---------------------------
+
+The first whole-channel circuit was reviewed by reading its netlists and benches
+and by runs of its memory and of whole channels. The rows keep that review's
+numbers. The runs named below were made on the schematic at tt unless a corner is
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The write loops ran out of range in the channel. The low-pass gave about
+       480 nA at X against a fixed M1 of 211 nA, XQ ended the fine samples at
+       1.41 V and Q read 63. Two runs at ss_cold that differed only in PD's
+       history stored 2.46 nA apart.
+     - blocks
+     - M1 mirrors four fifths of a replica mixer and low-pass, its gate held from
+       the end of the wake step. M2 is written diode-connected through its
+       cascode, and only M3 by the amplifier. No servo, lift or preset loop.
+     - ``memory`` bench, which prints M1, M2 and M3, M2's headroom and the
+       low-pass headroom at every corner. Phase rows, in which no code sits at a
+       rail (``make trim``: I and Q within -40 and 35). ``wakeup_time``, which
+       compares the stored current of each channel with an awake run at ss_cold.
+       The crossed corners are not run yet.
+   * - 14
+     - The phase benches did not start awake. The operating point froze the clocks
+       at their first values, and VGB and the low-pass output moved during the
+       first samples.
+     - blocks
+     - The operating point takes each clock at 0.4 V less UT ln I0(b), the
+       amplitude rises over two periods, the sequencer's reset-high outputs are
+       high at the operating point, and the bench wake is 100 cycles.
+     - ``phase`` prints ``vgb_drift_mv`` and ``lowpass_i_drift_na``,
+       ``lowpass_q_drift_na`` over the sample step at every corner.
+   * - 15
+     - A code at a rail passed as a figure, so the background row was met with
+       Q = 63 in both runs.
+     - blocks
+     - A code of -64 or 63 voids the figure of the run with a message naming the
+       channel.
+     - Measurement-code tests with Q = 63 and I = -64 in every mode.
+       ``background_shift`` rerun.
+   * - 16
+     - 311 nA with PD high at ff_hot, from switch drivers of L = 0.15 and from the
+       servo and lift devices.
+     - blocks
+     - Switch drivers in the core use L = 0.5. The servo and lift devices are gone.
+     - ``powerdown``, which reads the current once it has stopped falling and
+       prints each block's share.
+   * - 17
+     - The wakeup bench summed I, Q and the comparator on RAMP, so opposite errors
+       cancelled. The loops bench did not find the fine loop's crossover.
+     - degrades
+     - Settled is judged in each channel on its own, from the current through its
+       integrator's hold switch. The loops bench has a line for the replica loop,
+       the coarse diode write and the fine sampling loop.
+     - ``wakeup_time``, ``loop_phase_margin``. The comparator's storage loop and
+       the replica diode have no line yet and are listed.
+   * - 18
+     - The low-pass followers had their bodies on their sources without saying
+       so, and n3 fell to about 0.16 V at ss_cold.
+     - degrades
+     - The follower bodies stay on their sources, each in its own p-well over a
+       deep n-well, which the netlist states and the drawn core must carry.
+     - ``memory`` bench prints n3, the output device's and cascode's headroom and
+       X's ceiling at every corner.
+   * - 19
+     - One sequence cost 6.4 CPU minutes, against 3.
+     - blocks
+     - The square conversion clock set four breakpoints a cycle, after each of
+       which ngspice cut the step tenfold. The benches now use a sine about the
+       bridge threshold, KLU and trtol 0.25.
+     - One sequence timed, written in the README. A clean-clone CI run, timed.
+   * - 20
+     - With M2 and M3 both written diode-connected, M3's time constant was 0.23
+       to 0.68 us, and 1.0 to 1.9 nA stayed stored.
+     - blocks
+     - M3 is written by the sampling amplifier through a proportional output,
+       resting at about 30 nA and spanning 0 to about 90 nA, with a 0.3 pF gate
+       capacitor.
+     - ``memory_readback`` at every corner. Phase rows.
+   * - 21
+     - CLK2 frozen at its 0.44 V peak at the operating point gave the Q mixer an
+       eighth of its running mean.
+     - blocks
+     - See 14.
+     - As 14.
+   * - 22
+     - Joining X to Cint stepped X by 0.24 to 0.36 V, about 60 pA common to I and Q.
+     - degrades
+     - The last fine write holds X near RAMP, within the proportional offset of
+       the fine loop.
+     - ``memory_readback`` read at VMID.
+   * - 23
+     - A live M1 carries the replica mixer's shot noise into the integration,
+       about 1.4 deg rms.
+     - degrades
+     - M1's gate is held on a capacitor from the end of the wake step.
+     - ``make noise`` does not yet include the replica chain and the memory's own
+       noise, which is listed.
+   * - 24
+     - Supply ripple, started settled, moved phase 30 by up to 17.4 deg at tt.
+     - blocks
+     - Not mended yet. The path from VDDA to the stored current at 13 MHz is to
+       be found and cut to 10 dB under 28 nS.
+     - ``ripple_shift``, listed.

@@ -150,10 +150,62 @@ Memory loops started from an arbitrary operating point
 Sampling loop does not hold X at RAMP in the channel
    With the clocks running and the low-pass attached, the fine sampling loop let
    XI fall to 0.1 V during the fine samples at tt, with the amplifier output at
-   the floor set by its diode load. The memory therefore stores the wrong current,
-   X runs to a rail during integration and the codes saturate. The memory bench,
-   which drives the core without the channel around it, does not show this. Not
-   fixed yet; the phase rows stay open.
+   the floor set by its diode load. M1 was a fixed 211 nA from NB while the
+   low-pass gave some 480 nA at X, and the coarse and fine loops, both written by
+   the amplifier, held only -200/+100 nA and +/-50 nA, so the Q code sat at 63.
+   Two runs at ss_cold that differed only in PD's history stored currents
+   2.46 nA apart. The memory was rebuilt as the three-branch memory of the
+   homodyne pixel paper (Current Memory section): M1 mirrors four fifths of a
+   replica mixer and low-pass, with its gate held from the end of the wake step,
+   M2 is written diode-connected through its cascode, and only M3 is written by
+   the amplifier. The servo and lift devices are gone. The phase runs at tt then
+   gave I and Q within range at all four phases (``make trim``).
+
+Memory gates at the operating point
+   The cosimulated sequencer drives every control low at the operating point,
+   so TRACK, PRESET and COARSE were open there, GM1 solved at 0.01 V and X at
+   1.76 V. The outputs that are high in reset now leave the cosimulation
+   wrapper inverted and are inverted back by XSPICE inverters, which evaluate at
+   the operating point, so the channel starts with every memory gate on its
+   write path.
+
+Clock onset transient
+   Clocks that start at full amplitude at time zero drive the low-pass filters
+   with a switched-on 20 MHz sinusoid, whose transient moved the low-pass output
+   by about 70 nA over the first 0.5 us. The channel benches now raise the clock
+   amplitude over two periods on a raised cosine, whose spectrum has its null at
+   20 MHz, while the clock level rises from 0.4 V less UT ln I0(b) to 0.4 V, so
+   the mean mixer current stays at its operating point.
+
+Drift after the onset
+   With the clocks running, VGB rose by 4.6 mV and the low-pass output fell and
+   recovered by some 40 nA over the first microsecond, with a 16-cycle bench
+   wake. VGB moves because the replica gates of the mixer-bias loop carry a few
+   millivolts of CLK1 that the operating point cannot see, and the low-pass
+   moves because its followers rectify part of the 20 MHz ripple at the mixer
+   drain. Both are settled within about 1 us, so the bench wake is now 100
+   cycles. VGB then moves by under 2 uV over the sample step, and each low-pass
+   output by 26 nA, which the second coarse and fine pair absorbs (the phase
+   bench prints both).
+
+Fine preset away from the amplifier's rest
+   The preset source and the output load's source, both drawn from PB as single
+   narrow devices of different width, gave 0.51 and 0.71 uA against 0.24 and
+   0.48 uA meant, so M3 was preset to 63 nA and rested at 45 nA. The fine loop
+   then held X 48 mV above RAMP to make up the difference. Both sources are now
+   the same W=0.5, L=4 device, two of them for the output, and preset and rest
+   agree within 4 mV at the three corners.
+
+Coarse write switch open at ss_cold
+   In the wakeup bench at ss_cold the coarse branch was never written: G2 sat
+   near 0.98 V, where a standard NMOS switch with a 1.62 V gate no longer
+   conducts, so X rose to 1.3 V during the wake and M2 kept whatever gate
+   voltage PD's history had left. The fine branch absorbed most of it, but the
+   woken run stored 0.22 nA (I) and 0.26 nA (Q) away from the awake run and read
+   17.4 deg untrimmed (``signoff sim signoff/kuriq.toml wakeup --corner
+   ss_cold``). M2 is now twice as wide with half the degeneration, so G2 spans
+   0.52 to 0.81 V over the corners at 60 to 210 nA, and the switch and its dummy
+   are low-threshold devices.
 
 Charge sharing with the comparator input
    Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
