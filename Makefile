@@ -28,9 +28,9 @@ benches/timing.inc: rtl/kuriq_pkg.sv scripts/timing.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# four phases at typical: I, Q, phase and error of each
+# four phases at typical: I, Q, phase and error of each (the 5 uA background row's runs come along)
 phase: rtl timing
-	$(SIGNOFF) sim $(CONFIG) phase --corner tt --out build/phase
+	$(SIGNOFF) sim $(CONFIG) phase --corner tt --samples 0 --at phase=30,120,210,300 --out build/phase
 
 # front-end noise estimate from .noise, sampled and integrated as the memory does
 noise:

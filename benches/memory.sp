@@ -81,7 +81,8 @@ vmuxi muxi muxi_a pulse(0 {vdd} {t0 + readi_start*cycle} {edge} {edge} {3*dwell*
 vmuxq0 muxq_a 0 pwl(0 0 {t_off + offq_start*cycle} 0 {t_off + offq_start*cycle + edge} {vdd}
 + {t_off + (offq_start + dwell)*cycle} {vdd} {t_off + (offq_start + dwell)*cycle + edge} 0)
 vmuxq muxq muxq_a pulse(0 {vdd} {t0 + readq_start*cycle} {edge} {edge} {3*dwell*cycle - edge} {period} 5)
-vxhold xhold 0 0
+vxhold1 xhold_a 0 pulse(0 {vdd} {t0 + fine1_start*cycle} {edge} {edge} {seq_fine_hold*cycle - edge} {period} 5)
+vxhold xhold xhold_a pulse(0 {vdd} {t0 + fine2_start*cycle} {edge} {edge} {seq_fine_hold*cycle - edge} {period} 5)
 vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 
 * gear, because trapezoidal integration rings on the ammeter current at this step

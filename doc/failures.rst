@@ -229,8 +229,13 @@ Phase error at typical, at most 6 deg (schematic)
       300 deg), but the Q code saturates at 63, worst 134.1 deg (the whole
       sign-off run).
 
-   The cause is in the memory, whose sampling loop does not settle in the
-   channel, and it is not mended yet.
+   4. The memory rebuilt with a replica-tracked M1, a diode-written M2 and an
+      amplifier-written M3, started settled: untrimmed 11.5, 7.6, 4.0 and 6.6 deg,
+      worst 4.1 deg after a trim of 7.44 deg (``make trim``). Met.
+   5. M2 widened and its write switch made low-threshold for ss_cold: untrimmed
+      12.4, 8.9, 2.4 and 7.5 deg, worst 5.4 deg after a trim of 7.79 deg
+      (``make trim``). Met. The four runs carry an offset common to I and Q of
+      about 3 LSB, which the trim cannot remove and which is not yet traced.
 
 Supply current with PD high, at most 100 nA (schematic)
    1. 311 nA at ff_hot with PD raised in the middle of an integration (the whole
@@ -241,4 +246,20 @@ Supply current with PD high, at most 100 nA (schematic)
 A whole sequence in at most 3 CPU minutes
    1. 0.25 ns step limit: about 300 s.
    2. 1 ns step limit: 183 s (``ngspice -b`` on the phase deck at tt, while other
-      simulations shared the machine).
+      simulations shared the machine). The first circuit's deck in fact took 6.4
+      CPU minutes with one other run beside it.
+   3. The repaired channel, with its replica chain and a 100-cycle bench wake,
+      took about 8 CPU minutes with the square conversion clock. The clock's four
+      breakpoints a cycle each cut the step tenfold, and 14,300 of 22,780 time
+      points fell within 0.5 ns of a clock edge. A sine about the bridge threshold,
+      which crosses it where the square clock's edges did, with KLU and trtol
+      0.25, brought it to 239 s (``/usr/bin/time ngspice -b`` on the phase deck
+      at tt, phase 30, with two to five other runs on the machine), and moved the
+      integrator nodes by at most 0.38 mV, about 0.1 deg.
+   4. A 2 ns step limit on top of that saved a further 10 % (198 s against 220 s
+      side by side) but moved the Q integrator node by 1.0 mV, about 0.2 deg, so
+      it was not taken.
+
+   The kit's high-resistance poly model costs about a quarter of the time, and
+   the remaining points are set mostly by the 1 ns step limit. The row stays
+   open.

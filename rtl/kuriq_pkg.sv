@@ -14,6 +14,9 @@ package kuriq_pkg;
   localparam int unsigned COARSE_CYCLES = 40;
   localparam int unsigned FINE_CYCLES   = 60;
   localparam int unsigned IDLE_CYCLES   = 1;
+  // X is held at RAMP through the first cycles of each fine sample, so the fine
+  // write starts balanced instead of slewing X up from M2's gate level
+  localparam int unsigned FINE_HOLD_CYCLES = 4;
 
   // light on
   localparam int unsigned SETTLE_CYCLES    = 80;

@@ -121,8 +121,9 @@ module kuriq_sequencer
         cint_next   = 1'b1;
       end
       STEP_FINE_FIRST, STEP_FINE_SECOND: begin
-        fine_next = 1'b1;
-        cint_next = 1'b1;
+        fine_next  = 1'b1;
+        cint_next  = 1'b1;
+        xhold_next = cycle_next < CYCLE_BITS'(FINE_HOLD_CYCLES);
       end
       STEP_IDLE_FIRST, STEP_IDLE_SECOND, STEP_IDLE_THIRD, STEP_IDLE_FOURTH: begin
         cint_next = 1'b1;

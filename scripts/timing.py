@@ -128,6 +128,7 @@ def timing(period=PERIOD):
         "wake_short": values["WAKE_SHORT_CYCLES"],
         "coarse": values["COARSE_CYCLES"],
         "fine": values["FINE_CYCLES"],
+        "fine_hold": values["FINE_HOLD_CYCLES"],
         "idle": values["IDLE_CYCLES"],
         "settle": values["SETTLE_CYCLES"],
         "integrate": values["INTEGRATE_CYCLES"],
