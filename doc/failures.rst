@@ -207,6 +207,25 @@ Coarse write switch open at ss_cold
    0.52 to 0.81 V over the corners at 60 to 210 nA, and the switch and its dummy
    are low-threshold devices.
 
+Fine write slewing at ff_hot
+   The memory readback reached 0.19 % at ff_hot (``signoff sim
+   signoff/kuriq.toml memory --corner ff_hot``). Each fine sample began with X at
+   M2's gate level, 0.12 V under RAMP, and M3 could only fall to zero, so X rose at
+   the 33 nA of M3's preset, overshot to 0.88 V and was still ringing when the
+   sample closed, with 0.5 to 0.7 nA left in X's capacitance. The sequencer now
+   holds X at RAMP through XHOLD for the first four cycles of each fine sample, and
+   the write starts balanced. XHOLD does not meet COARSE, which opens one idle
+   cycle earlier.
+
+Fine gate leaking through its write switch
+   With the fine write mended, the readback at ff_hot still reached 0.12 %, all
+   of it in the read at VMID - 256 mV. While X and RAMP sit low, the sampling
+   amplifier's output runs toward VSS, and the single fine switch (L = 0.15, gate
+   at VSS) then leaks G3 away at 70 C, while the memory branches and the low-pass
+   together move by only 0.1 nA over that step at DC. The same leak acts during
+   integration, where X leaves RAMP by up to 0.25 V. The fine switch is now a tee
+   whose middle is held at the preset level while it is open.
+
 Charge sharing with the comparator input
    Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
    against the 15 fF allowed for in its sizing, because the comparator's 128 fF

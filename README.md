@@ -10,11 +10,14 @@ The photodiode current is converted by a transimpedance amplifier and AC coupled
 onto the common gate of two subthreshold single-MOS mixers, whose sources carry the
 20 MHz sine and cosine references. Each mixer current is filtered by a
 source-follower RC low-pass and meets a three-branch current memory at the
-integrator node. Before the emitter fires, the memories store the mixer current,
+integrator node X. Before the emitter fires, the memories store the mixer current,
 which holds the background and clock-squared terms, so that only the term in
-cos(phi) or sin(phi) is integrated on a MIM capacitor. One comparator converts both
-integrators by single slope against an external ramp, and a SystemVerilog sequencer
-runs the measurement and counts the codes.
+cos(phi) or sin(phi) is integrated on a MIM capacitor. In each memory, M1 mirrors
+four fifths of a replica mixer and low-pass and is held from the end of the wake
+step, M2 is written diode-connected through its cascode, and M3 is written by a
+sampling amplifier that holds X at RAMP. One comparator converts both integrators
+by single slope against an external ramp, and a SystemVerilog sequencer runs the
+measurement and counts the codes.
 
 ```
                  VGB (replica loop)
