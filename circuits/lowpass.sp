@@ -34,7 +34,7 @@ xc3 n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xrs VDDA ps VDDA sky130_fd_pr__res_xhigh_po_0p35 l=28
 * gm/ID 17 at 57 nA/um, L=2
 xout pd n3 ps VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
-* gm/ID 17, W/L 40 keeps 0.13 V across the output device at ss; L=1 for output
-* resistance at X, where 0.5 gave 2 nA/V at ff_hot; the body sits on the source in its own well
-xcas OUT PBC pd pd sky130_fd_pr__pfet_01v8 W=40 L=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 nf=2
+* gm/ID 17, W/L 40 keeps 0.13 V across the output device at ss; short, so that it
+* loads X little when X leaves its range; the body sits on the source in its own well
+xcas OUT PBC pd pd sky130_fd_pr__pfet_01v8 W=20 L=0.5 ad=2.9 as=5.8 pd=20.58 ps=41.16 nf=2
 .ends lowpass

@@ -10,7 +10,7 @@ xtp2 track_t track_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0
 
 * five memory units, diode-connected through their cascode
 * each channel's M1 is four of them, so it takes 80 % of the low-pass output
-xk IN NBC r VSS sky130_fd_pr__nfet_01v8 W=30 L=8 ad=4.35 as=4.35 pd=35.58 ps=35.58 nf=2
+xk IN NBC r VSS sky130_fd_pr__nfet_01v8 W=10 L=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 xd1 r IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xd2 r IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xd3 r IN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1

@@ -243,7 +243,8 @@ named.
      - blocks
      - M3 is written by the sampling amplifier through a proportional output,
        resting at about 30 nA and spanning 0 to about 90 nA, with a 0.3 pF gate
-       capacitor.
+       capacitor behind a tee switch. XHOLD holds X at RAMP through the first
+       four cycles of each fine sample, so the write starts balanced.
      - ``memory_readback`` at every corner. Phase rows.
    * - 21
      - CLK2 frozen at its 0.44 V peak at the operating point gave the Q mixer an
@@ -255,7 +256,7 @@ named.
      - Joining X to Cint stepped X by 0.24 to 0.36 V, about 60 pA common to I and Q.
      - degrades
      - The last fine write holds X near RAMP, within the proportional offset of
-       the fine loop.
+       the fine loop (a few millivolts for a few nanoamperes of correction).
      - ``memory_readback`` read at VMID.
    * - 23
      - A live M1 carries the replica mixer's shot noise into the integration,
