@@ -96,7 +96,9 @@ imem_coarse_probe 0 mem_g2 dc 0 ac 0
 vmem_fine_probe mem_x mem_sense dc 0 ac 0
 imem_fine_probe 0 mem_sense dc 0 ac 0
 
-.nodeset v(mem_x)=0.8
+* The fine write's operating point has a second solution, with X at VSS and the
+* amplifier output at its floor, which the solver finds at tt without these hints.
+.nodeset v(mem_x)=0.8 v(mem_g3)=0.52 v(xmem_memory.out)=0.52 v(xmem_memory.fm)=0.52
 
 .control
 set num_threads=1

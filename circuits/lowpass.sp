@@ -32,6 +32,10 @@ xc3 n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * small, stable part of the degeneration, and gain and output current vary little
 * over corners (3.5 to 3.9, 0.84 to 1.05 uA).
 xrs VDDA ps VDDA sky130_fd_pr__res_xhigh_po_0p35 l=28
+* The kit's poly resistor model let the solver put ps at -9 kV in one operating point at
+* ss_cold, with the output device off. This n+ diode to VSS, reverse-biased in operation,
+* gives the node a path that rules that solution out.
+xdps VSS ps sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 * gm/ID 17 at 57 nA/um, L=2
 xout pd n3 ps VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 * gm/ID 17, W/L 40 keeps 0.13 V across the output device at ss; short, so that it

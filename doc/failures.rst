@@ -226,6 +226,21 @@ Fine gate leaking through its write switch
    integration, where X leaves RAMP by up to 0.25 V. The fine switch is now a tee
    whose middle is held at the preset level while it is open.
 
+Wider cascodes slowed NBC at wake
+   To cut X's conductance, the M1 cascode was widened from 8 to 24 um and the
+   replica's from 10 to 30 um, and the low-pass cascode lengthened to 1 um. The
+   readback at ss_cold then reached 0.11 %, the trimmed phase error at tt 6.1 deg,
+   and at ss_cold the woken run of the wakeup bench stored 1.5 uA away from the
+   awake run: the cascode gates added about 4 pF to NBC, which one 1 uA diode then
+   did not settle within the wake. The sizes were put back.
+
+Wake-up margin at ss_cold
+   With the 200-cycle wake, the woken run at ss_cold stored 0.103 to 0.110 nA
+   away from the awake run in the in-phase channel, against 0.1 nA, while the
+   bias lines and the replica loop finished settling. The full wake is now 250
+   cycles, which puts the end of the last memory sample 4.55 us after PD falls,
+   within the 5 us of the specification.
+
 Charge sharing with the comparator input
    Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
    against the 15 fF allowed for in its sizing, because the comparator's 128 fF
@@ -256,11 +271,29 @@ Phase error at typical, at most 6 deg (schematic)
       (``make trim``). Met. The four runs carry an offset common to I and Q of
       about 3 LSB, which the trim cannot remove and which is not yet traced.
 
+Memory readback error, at most 0.1 % (schematic)
+   Met at 0.044 % by the first memory, driven without the rest of the channel.
+   The rebuilt memory gave 0.078 % at tt, then, with the coarse branch written at
+   ss_cold, 0.098 % at tt, 0.098 % at ss_cold and 0.186 % at ff_hot (``signoff
+   sim signoff/kuriq.toml memory --corner CORNER``).
+
+   1. XHOLD holds X at RAMP through the first four cycles of each fine sample:
+      0.117 % at ff_hot, all of it in the reads at VMID - 256 mV.
+   2. The fine switch made a tee held at the preset level: 0.136 % at ff_hot and
+      0.089 % at tt. The reads at VMID - 256 mV still lose 0.5 to 0.65 nA,
+      against 0.1 nA that the branches and the low-pass give at DC over that
+      step, so the cause is not a DC output conductance and is not yet found.
+   3. Wider M1 and replica cascodes and a longer low-pass cascode: 0.096 % at tt,
+      0.113 % at ss_cold, and the wake-up at ss_cold broke (see above). Undone.
+
 Supply current with PD high, at most 100 nA (schematic)
    1. 311 nA at ff_hot with PD raised in the middle of an integration (the whole
       sign-off run). The bias cell and TIA alone draw 5 nA and the comparator
-      0.25 nA in their own decks, which points at the core. It has not been
-      traced.
+      0.25 nA in their own decks, which points at the core.
+   2. The core's switch drivers at L = 0.5 and the servo and lift devices removed:
+      6.6 nA at ff_hot once the current has stopped falling (bias 4.4, TIA 0.6,
+      core 1.2, comparator 0.4 nA; ``signoff sim signoff/kuriq.toml powerdown
+      --corner ff_hot``). Met.
 
 A whole sequence in at most 3 CPU minutes
    1. 0.25 ns step limit: about 300 s.
