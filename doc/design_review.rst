@@ -185,7 +185,8 @@ named.
        cascode, and only M3 by the amplifier. No servo, lift or preset loop.
      - ``memory`` bench, which prints M1, M2 and M3, M2's headroom and the
        low-pass headroom at every corner. Phase rows, in which no code sits at a
-       rail (``make trim``: I and Q within -40 and 35). ``wakeup_time``, which
+       rail (the whole sign-off run: every code within -44 and 39 at the three
+       corners and in the mismatch samples). ``wakeup_time``, which
        compares the stored current of each channel with an awake run at ss_cold.
        The crossed corners are not run yet.
    * - 14
@@ -212,7 +213,7 @@ named.
      - blocks
      - Switch drivers in the core use L = 0.5. The servo and lift devices are gone.
      - ``powerdown``, which reads the current once it has stopped falling and
-       prints each block's share.
+       prints each block's share: 6.6 nA at ff_hot, 4.4 nA of it in the bias cell.
    * - 17
      - The wakeup bench summed I, Q and the comparator on RAMP, so opposite errors
        cancelled. The loops bench did not find the fine loop's crossover.
@@ -220,8 +221,9 @@ named.
      - Settled is judged in each channel on its own, from the current through its
        integrator's hold switch. The loops bench has a line for the replica loop,
        the coarse diode write and the fine sampling loop.
-     - ``wakeup_time``, ``loop_phase_margin``. The comparator's storage loop and
-       the replica diode have no line yet and are listed.
+     - ``wakeup_time`` (4.56 us at ss_cold, the two channels 0.059 and 0.028 nA
+       from the awake run), ``loop_phase_margin``. The comparator's storage loop
+       and the replica diode have no line yet and are listed.
    * - 18
      - The low-pass followers had their bodies on their sources without saying
        so, and n3 fell to about 0.16 V at ss_cold.

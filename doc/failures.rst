@@ -241,6 +241,21 @@ Wake-up margin at ss_cold
    cycles, which puts the end of the last memory sample 4.55 us after PD falls,
    within the 5 us of the specification.
 
+False operating point of the low-pass degeneration
+   In the memory bench at ss_cold the in-phase low-pass came up dead: its
+   operating point put the source node of the output device at -9390 V through
+   the kit's poly resistor model, the output device stayed off, and X sat at VSS
+   through the whole run, so the readback read 130 % (the whole sign-off run).
+   An n+ diode to VSS on that node, reverse-biased in operation, now gives the
+   solver a path that rules the solution out.
+
+Second operating point of the fine loop in the loops bench
+   At tt the operating point of the fine write settled with X at VSS and the
+   amplifier output at its floor, so no crossover was found. The bench now
+   hints X, G3 and the amplifier output at their working levels before that
+   operating point, and finds 50.0 deg at tt, 52.5 deg at ss_cold and 46.7 deg at
+   ff_hot (``signoff sim signoff/kuriq.toml loops --corner CORNER``).
+
 Charge sharing with the comparator input
    Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
    against the 15 fF allowed for in its sizing, because the comparator's 128 fF
@@ -270,6 +285,10 @@ Phase error at typical, at most 6 deg (schematic)
       12.4, 8.9, 2.4 and 7.5 deg, worst 5.4 deg after a trim of 7.79 deg
       (``make trim``). Met. The four runs carry an offset common to I and Q of
       about 3 LSB, which the trim cannot remove and which is not yet traced.
+   6. The repairs that followed (X held at RAMP at the start of each fine
+      sample, the fine tee, the low-pass clamp diode): untrimmed 12.4, 8.9, 2.4
+      and 7.5 deg in the whole sign-off run, worst 5.4 deg after a trim of
+      7.79 deg. Met.
 
 Memory readback error, at most 0.1 % (schematic)
    Met at 0.044 % by the first memory, driven without the rest of the channel.
@@ -313,5 +332,7 @@ A whole sequence in at most 3 CPU minutes
       it was not taken.
 
    The kit's high-resistance poly model costs about a quarter of the time, and
-   the remaining points are set mostly by the 1 ns step limit. The row stays
-   open.
+   the remaining points are set mostly by the 1 ns step limit. On the final
+   circuit one sequence took 230 s on an idle machine (``/usr/bin/time -v
+   ngspice -b run.sp`` in the phase-30 run folder of the whole sign-off run). The
+   row stays open.

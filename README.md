@@ -37,37 +37,51 @@ PDIN -- TIA --||--+-- VSIG ---------+-----------------+
 ## Results
 
 The figures below come from one whole sign-off run, `signoff run signoff/kuriq.toml`
-(the test command of this README, run on a clean clone), on the schematic of every
-block with estimated wire loads. The memory row and the three benches that compare
-whole channels were rerun with `signoff sim signoff/kuriq.toml BENCH` after their
-decks were mended. No layout has been drawn, so no figure comes from an extracted
-netlist, and the real-number model does not exist yet.
+(the test command of this README, run by `.ci/run` on a clean clone), on the
+schematic of every block with estimated wire loads. No layout has been drawn, so no
+figure comes from an extracted netlist, and the real-number model does not exist
+yet. The phase rows are taken after the trim of kuriq/trim.toml (7.688 deg, made by
+`make trim` from the four phases at tt).
 
 | Row | Limit | Worst, schematic | Where | Status |
 |---|---|---|---|---|
-| Phase error, typical | at most 6 deg | 134.1 deg | tt, phase 300 | missed |
-| Phase error, every corner | at most 10 deg | 150 deg | ff_hot, phase 30 | missed |
-| Phase error, mismatch at typical | at most 10 deg | 140.1 deg | tt, sample 3 | missed |
-| Phase shift, 0 to 500 nA background | at most 3 deg | 0.89 deg | tt, phase 120 | met, but only because Q saturates in both runs |
-| Phase shift under supply ripple | at most 4 deg | 123.7 deg | ff_hot | missed |
-| Wake-up to a settled memory sample | at most 5 us | none | ss_cold | not measured, the memory does not settle |
-| Supply current with PD high | at most 100 nA | 311 nA | ff_hot | missed |
-| Active supply current | at most 600 uA | 323 uA | tt | met |
+| Phase error, typical | at most 6 deg | 5.41 deg | tt, phase 210 | met |
+| Phase error, every corner | at most 10 deg | 8.04 deg | ff_hot, phase 210 | met |
+| Phase error, mismatch at typical (4 samples) | at most 10 deg | 8.04 deg | tt, phase 210, sample 2 | met |
+| Phase shift, 0 to 500 nA background | at most 3 deg | 0.98 deg | tt, phase 120 | met |
+| Phase shift under supply ripple | at most 4 deg | 13.0 deg | ff_hot (5.5 at ss_cold, 8.3 at tt) | missed |
+| Wake-up to a settled memory sample | at most 5 us | 4.56 us | ss_cold | met, I and Q within 0.059 and 0.028 nA of an awake run |
+| Supply current with PD high | at most 100 nA | 6.6 nA | ff_hot | met |
+| Active supply current | at most 600 uA | 328 uA | tt | met |
 | TIA loop phase margin | at least 55 deg | 61.1 deg | tt, 500 nA | met |
-| Internal loop phase margin | at least 45 deg | 50.8 deg where measured | ff_hot | not measured at tt and ss_cold |
-| Memory readback error | at most 0.1 % | 0.044 % | ss_cold | met |
+| Internal loop phase margin | at least 45 deg | 46.7 deg | ff_hot, fine sampling loop | met |
+| Memory readback error | at most 0.1 % | 0.136 % | ff_hot (0.131 at ss_cold, 0.089 at tt) | missed |
+| Stretch: 5 uA background, typical | at most 10 deg | 5.97 deg | tt, phase 30 | met (gates nothing) |
+| Stretch: every corner | at most 5 deg | 8.04 deg | ff_hot, phase 210 | missed (gates nothing) |
 
-The background row is met only because the Q code saturates at 63 in both runs,
-so its figure says nothing yet about background rejection. The phase rows are
-missed because the sampling loop of the Q memory does not hold
-its integrator node at RAMP in the whole channel, so the Q code saturates. The I
-code follows cos(phi) with an amplitude of about 24 LSB at typical. The model,
-sequencer and flow rows are not built yet. Every open item is listed in
-`signoff/pending` with its reason, and `doc/failures.rst` records the failures met.
+The run took 1981 s on 8 cores and ended in SIGNOFF OPEN. Its phase figures were
+taken with the trim of the commit before, 7.688 deg; `make trim` was then rerun on
+that run's four phases at tt, which gives 7.787 deg, and the phase figures above
+apply the new trim to the same untrimmed errors (5.31, 7.94 and 7.94 deg before).
+The amplitude spans 38 to 49 LSB at tt, 41 to 53 at ss_cold and 29 to 40 at ff_hot.
+The memory bench prints M2 at 195 to 297 nA at its write, M3 at 28 to 33 nA (it
+spans 0 to about 90 nA), and X's ceiling at 1.02 V at ss_cold, 1.17 V at tt and
+1.32 V at ff_hot.
 
-The phase sequence takes 183 s of CPU time at typical (`ngspice -b` on the phase
-deck with a 1 ns step limit), above its budget of 3 CPU minutes. A whole sign-off
-run took 22 minutes on 8 cores, and 54 minutes while other simulations shared the machine.
+The phase runs at tt carry an offset common to I and Q of about 3 LSB, so the
+trimmed errors at 30 and 210 deg sit near +5.6 and -5.3 deg while those at 120 and
+300 deg stay near 1 deg. The source of that offset is not yet traced. The supply
+ripple row is missed because the memory stores the ripple present when its last
+fine sample closes, and the memory readback misses at ff_hot in the reads at
+VMID - 256 mV. Both are listed in `signoff/pending` with the logic, flow and model
+rows that are not built yet, and `doc/failures.rst` records each failure met and
+each missed limit's attempts.
+
+One whole-channel phase sequence at tt, settled start included, took 230 s of CPU
+time (228 s user, 1.7 s system) on an otherwise idle machine, measured with
+`/usr/bin/time -v ngspice -b run.sp` in the folder that the run above left for
+phase 30 at tt. That is above its budget of 3 CPU minutes, and the row is listed in
+`signoff/pending` with its attempts in `doc/failures.rst`.
 
 ## Use
 
@@ -78,7 +92,7 @@ the items listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make phase` | the main job: four phases at typical, printing I, Q, phase and error of each |
+| `make phase` | the main job: four phases at typical, printing I, Q, phase and error of each (the 5 uA background runs come along) |
 | `make check` | the tests: measurement-code tests, then the whole sign-off |
 | `make trim` | finds the phase offset at typical and 27 C and writes `kuriq/trim.toml` |
 | `make gmid` | writes the gm/ID tables that the circuits were sized from |
@@ -90,7 +104,7 @@ the items listed in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block, the channel top `kuriq.sp` and the estimated wire loads |
+| `circuits/` | one SPICE subcircuit a block (the replica chain of the memories in `replica.sp`), the channel top `kuriq.sp` and the estimated wire loads |
 | `rtl/` | the sequencer, its package and the cosimulation wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
 | `kuriq/` | the measurement code and the trim constant |
