@@ -238,7 +238,8 @@ named.
      - The square conversion clock set four breakpoints a cycle, after each of
        which ngspice cut the step tenfold. The benches now use a sine about the
        bridge threshold, KLU and trtol 0.25.
-     - One sequence timed, written in the README. A clean-clone CI run, timed.
+     - One sequence timed on an idle machine: 230 s, still above the budget and
+       listed. A clean-clone CI run took 1981 s on 8 cores.
    * - 20
      - With M2 and M3 both written diode-connected, M3's time constant was 0.23
        to 0.68 us, and 1.0 to 1.9 nA stayed stored.

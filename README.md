@@ -40,8 +40,8 @@ The figures below come from one whole sign-off run, `signoff run signoff/kuriq.t
 (the test command of this README, run by `.ci/run` on a clean clone), on the
 schematic of every block with estimated wire loads. No layout has been drawn, so no
 figure comes from an extracted netlist, and the real-number model does not exist
-yet. The phase rows are taken after the trim of kuriq/trim.toml (7.688 deg, made by
-`make trim` from the four phases at tt).
+yet. The phase rows are taken after the trim of kuriq/trim.toml (7.787 deg, made by
+`make trim` from that run's four phases at tt).
 
 | Row | Limit | Worst, schematic | Where | Status |
 |---|---|---|---|---|
@@ -69,11 +69,11 @@ spans 0 to about 90 nA), and X's ceiling at 1.02 V at ss_cold, 1.17 V at tt and
 1.32 V at ff_hot.
 
 The phase runs at tt carry an offset common to I and Q of about 3 LSB, so the
-trimmed errors at 30 and 210 deg sit near +5.6 and -5.3 deg while those at 120 and
+trimmed errors at 30 and 210 deg sit at +4.6 and -5.4 deg while those at 120 and
 300 deg stay near 1 deg. The source of that offset is not yet traced. The supply
 ripple row is missed because the memory stores the ripple present when its last
-fine sample closes, and the memory readback misses at ff_hot in the reads at
-VMID - 256 mV. Both are listed in `signoff/pending` with the logic, flow and model
+fine sample closes, and the memory readback misses at ff_hot and ss_cold in the
+reads at VMID - 256 mV. Both are listed in `signoff/pending` with the logic, flow and model
 rows that are not built yet, and `doc/failures.rst` records each failure met and
 each missed limit's attempts.
 
