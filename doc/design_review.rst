@@ -198,7 +198,9 @@ named.
        amplitude rises over two periods, the sequencer's reset-high outputs are
        high at the operating point, and the bench wake is 100 cycles.
      - ``phase`` prints ``vgb_drift_mv`` and ``lowpass_i_drift_na``,
-       ``lowpass_q_drift_na`` over the sample step at every corner.
+       ``lowpass_q_drift_na`` over the sample step at every corner: under 2 uV
+       and 26 nA at tt (``make trim``), which the second coarse and fine pair
+       absorbs.
    * - 15
      - A code at a rail passed as a figure, so the background row was met with
        Q = 63 in both runs.
@@ -206,7 +208,8 @@ named.
      - A code of -64 or 63 voids the figure of the run with a message naming the
        channel.
      - Measurement-code tests with Q = 63 and I = -64 in every mode.
-       ``background_shift`` rerun.
+       ``background_shift`` rerun in the whole sign-off run: 0.98 deg, with no
+       code at a rail.
    * - 16
      - 311 nA with PD high at ff_hot, from switch drivers of L = 0.15 and from the
        servo and lift devices.
@@ -248,7 +251,8 @@ named.
        resting at about 30 nA and spanning 0 to about 90 nA, with a 0.3 pF gate
        capacitor behind a tee switch. XHOLD holds X at RAMP through the first
        four cycles of each fine sample, so the write starts balanced.
-     - ``memory_readback`` at every corner. Phase rows.
+     - ``memory_readback`` at every corner: 0.089 % at tt, missed at 0.131 % at
+       ss_cold and 0.136 % at ff_hot, listed. Phase rows, met.
    * - 21
      - CLK2 frozen at its 0.44 V peak at the operating point gave the Q mixer an
        eighth of its running mean.
@@ -273,4 +277,5 @@ named.
      - blocks
      - Not mended yet. The path from VDDA to the stored current at 13 MHz is to
        be found and cut to 10 dB under 28 nS.
-     - ``ripple_shift``, listed.
+     - ``ripple_shift``: 13.0 deg at ff_hot, 8.3 at tt and 5.5 at ss_cold in the
+       whole sign-off run, listed.

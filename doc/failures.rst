@@ -305,6 +305,12 @@ Memory readback error, at most 0.1 % (schematic)
    3. Wider M1 and replica cascodes and a longer low-pass cascode: 0.096 % at tt,
       0.113 % at ss_cold, and the wake-up at ss_cold broke (see above). Undone.
 
+Phase shift under supply ripple, at most 4 deg (schematic)
+   13.0 deg at ff_hot, 8.3 deg at tt and 5.5 deg at ss_cold in the whole
+   sign-off run, with the channel started settled. No attempt at it has been
+   made yet: the path from VDDA to the stored current at 13 MHz is still to be
+   found and cut.
+
 Supply current with PD high, at most 100 nA (schematic)
    1. 311 nA at ff_hot with PD raised in the middle of an integration (the whole
       sign-off run). The bias cell and TIA alone draw 5 nA and the comparator
