@@ -62,13 +62,13 @@ vmem_low mem_low 0 0
 
 xmem_replica_mixer mem_replica_drain mem_vgr mem_clk1 0 mixer
 xmem_replica_lowpass mem_vdda 0 mem_replica_drain mem_replica_x mem_nb mem_pbc lowpass
-xmem_replica mem_vdda 0 mem_replica_x mem_gm1 mem_nbc mem_track replica
+xmem_replica mem_vdda 0 mem_vdda mem_replica_x mem_gm1 mem_nbc mem_track replica
 
 xmem_mixer mem_drain mem_vsig mem_clk1 0 mixer
 xmem_lowpass mem_vdda 0 mem_drain mem_x mem_nb mem_pbc lowpass
-xmem_memory mem_vdda 0 mem_x mem_sense mem_ramp mem_gm1 mem_g2 mem_g3 mem_nb mem_nbc mem_pb
+xmem_memory mem_vdda 0 mem_vdda mem_x mem_sense mem_ramp mem_gm1 mem_g2 mem_g3 mem_nb mem_nbc mem_pb
 + mem_preset mem_coarse mem_fine memory
-xmem_integrator mem_vdda 0 mem_x mem_ramp mem_cmpin mem_low mem_cint mem_low mem_low integrator
+xmem_integrator mem_vdda 0 mem_vdda mem_x mem_ramp mem_cmpin mem_low mem_cint mem_low mem_low integrator
 
 xmem_core_wires 0 mem_vsig mem_clk1 mem_clk2 mem_ramp mem_cmpin mem_drain 0 mem_x 0 mem_g2 mem_g3 0 0
 + mem_replica_drain mem_replica_x mem_gm1 core_wires

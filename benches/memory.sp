@@ -10,7 +10,9 @@ KURIQ memory: three written currents read back at VMID and VMID +/- 256 mV, and 
 * gives the stored 20 MHz residue. After block 4 the mixer is turned off, which
 * cuts off the low-pass output, and the current drawn into X is the stored current
 * of the smallest pattern. Every error is taken relative to it, which overstates
-* the errors of the larger patterns.
+* the errors of the larger patterns. Blocks 5 to 7 repeat block 4 with a 13 MHz
+* sine on VDDA whose phase at the close of the last fine sample is 0, 120 and 240
+* degrees, which gives the transconductance from the supply to the stored current.
 * Cycle numbers below count from the start of a block.
 .param vmid=0.8 edge=0.2n cycle={conversion_period}
 .param first=200 wake=40 dwell=60 block=620
@@ -22,11 +24,19 @@ KURIQ memory: three written currents read back at VMID and VMID +/- 256 mV, and 
 .param settle_start={fine2_end + seq_idle} settle_end={settle_start + 10}
 .param readi_start={settle_end + seq_idle} readi_end={readi_start + 3*dwell}
 .param readq_start={readi_end + seq_idle} readq_end={readq_start + 3*dwell}
-.param t_off={t0 + 5*period} off_wait=60
+.param t_off={t0 + 8*period} off_wait=60
 .param offi_start={off_wait + seq_idle} offq_start={offi_start + dwell + seq_idle}
 .param t_end={t_off + (offq_start + dwell + seq_idle)*cycle}
 
-vdda vdda 0 {vdd}
+* supply, with the ripple from a zero crossing in the wake of blocks 5 to 7 to one
+* some 100 ns after their last fine sample closes
+.param ripple_amp=25m w_ripple={6.283185307*ripple_frequency}
+.param close5={t0 + 5*period + fine2_end*cycle} close6={close5 + period} close7={close6 + period}
+.param ripple_span={28/ripple_frequency}
+bvdda vdda 0 v = {vdd} + {ripple_amp}*(
++ sin({w_ripple}*(time - {close5})) * (time > {close5 - ripple_span}) * (time < {close5 + 1.5/ripple_frequency})
++ + sin({w_ripple}*(time - {close6}) + 2.094395102) * (time > {close6 - ripple_span - 1/3/ripple_frequency}) * (time < {close6 + 1.5/ripple_frequency - 1/3/ripple_frequency})
++ + sin({w_ripple}*(time - {close7}) + 4.188790205) * (time > {close7 - ripple_span - 2/3/ripple_frequency}) * (time < {close7 + 1.5/ripple_frequency - 2/3/ripple_frequency}))
 vpd pd 0 0
 vholdv holdv 0 0
 ibias 0 ibias {bias_current}
@@ -65,24 +75,24 @@ vread read cmpin 0
 * sequence controls at VDDD level, one idle cycle at each hand-over; the first
 * wake and the final reads come from the pwl sources in series
 vpreset1 preset_a 0 pwl(0 {vdd} {t0 - edge} {vdd} {t0} 0)
-vpreset preset preset_a pulse(0 {vdd} {t0} {edge} {edge} {coarse1_end*cycle - edge} {period} 5)
+vpreset preset preset_a pulse(0 {vdd} {t0} {edge} {edge} {coarse1_end*cycle - edge} {period} 8)
 vcoarse0 coarse_b 0 pwl(0 {vdd} {t0 - edge} {vdd} {t0} 0)
-vcoarse1 coarse_a coarse_b pulse(0 {vdd} {t0} {edge} {edge} {coarse1_end*cycle - edge} {period} 5)
-vcoarse2 coarse coarse_a pulse(0 {vdd} {t0 + coarse2_start*cycle} {edge} {edge} {seq_coarse*cycle - edge} {period} 5)
-vfine1 fine_a 0 pulse(0 {vdd} {t0 + fine1_start*cycle} {edge} {edge} {seq_fine*cycle - edge} {period} 5)
-vfine2 fine fine_a pulse(0 {vdd} {t0 + fine2_start*cycle} {edge} {edge} {seq_fine*cycle - edge} {period} 5)
+vcoarse1 coarse_a coarse_b pulse(0 {vdd} {t0} {edge} {edge} {coarse1_end*cycle - edge} {period} 8)
+vcoarse2 coarse coarse_a pulse(0 {vdd} {t0 + coarse2_start*cycle} {edge} {edge} {seq_coarse*cycle - edge} {period} 8)
+vfine1 fine_a 0 pulse(0 {vdd} {t0 + fine1_start*cycle} {edge} {edge} {seq_fine*cycle - edge} {period} 8)
+vfine2 fine fine_a pulse(0 {vdd} {t0 + fine2_start*cycle} {edge} {edge} {seq_fine*cycle - edge} {period} 8)
 vcint0 cint_a 0 pwl(0 {vdd} {t0 - edge} {vdd} {t0} 0)
-vcint cint cint_a pulse(0 {vdd} {t0} {edge} {edge} {settle_end*cycle - edge} {period} 5)
+vcint cint cint_a pulse(0 {vdd} {t0} {edge} {edge} {settle_end*cycle - edge} {period} 8)
 vjoin0 join_a 0 pwl(0 0 {t_off} 0 {t_off + edge} {vdd} {t_end - cycle} {vdd} {t_end - cycle + edge} 0)
-vjoin join join_a pulse(0 {vdd} {t0 + settle_start*cycle} {edge} {edge} {(readq_end - settle_start)*cycle - edge} {period} 5)
+vjoin join join_a pulse(0 {vdd} {t0 + settle_start*cycle} {edge} {edge} {(readq_end - settle_start)*cycle - edge} {period} 8)
 vmuxi0 muxi_a 0 pwl(0 0 {t_off + offi_start*cycle} 0 {t_off + offi_start*cycle + edge} {vdd}
 + {t_off + (offi_start + dwell)*cycle} {vdd} {t_off + (offi_start + dwell)*cycle + edge} 0)
-vmuxi muxi muxi_a pulse(0 {vdd} {t0 + readi_start*cycle} {edge} {edge} {3*dwell*cycle - edge} {period} 5)
+vmuxi muxi muxi_a pulse(0 {vdd} {t0 + readi_start*cycle} {edge} {edge} {3*dwell*cycle - edge} {period} 8)
 vmuxq0 muxq_a 0 pwl(0 0 {t_off + offq_start*cycle} 0 {t_off + offq_start*cycle + edge} {vdd}
 + {t_off + (offq_start + dwell)*cycle} {vdd} {t_off + (offq_start + dwell)*cycle + edge} 0)
-vmuxq muxq muxq_a pulse(0 {vdd} {t0 + readq_start*cycle} {edge} {edge} {3*dwell*cycle - edge} {period} 5)
-vxhold1 xhold_a 0 pulse(0 {vdd} {t0 + fine1_start*cycle} {edge} {edge} {seq_fine_hold*cycle - edge} {period} 5)
-vxhold xhold xhold_a pulse(0 {vdd} {t0 + fine2_start*cycle} {edge} {edge} {seq_fine_hold*cycle - edge} {period} 5)
+vmuxq muxq muxq_a pulse(0 {vdd} {t0 + readq_start*cycle} {edge} {edge} {3*dwell*cycle - edge} {period} 8)
+vxhold1 xhold_a 0 pulse(0 {vdd} {t0 + fine1_start*cycle} {edge} {edge} {seq_fine_hold*cycle - edge} {period} 8)
+vxhold xhold xhold_a pulse(0 {vdd} {t0 + fine2_start*cycle} {edge} {edge} {seq_fine_hold*cycle - edge} {period} 8)
 vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 
 * gear, because trapezoidal integration rings on the ammeter current at this step
@@ -121,6 +131,12 @@ vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 .meas tran q4_mid avg i(vread) from={t0 + 4*period + q_mid} to={t0 + 4*period + q_mid + span}
 .meas tran q4_lo avg i(vread) from={t0 + 4*period + q_lo} to={t0 + 4*period + q_lo + span}
 .meas tran q4_hi avg i(vread) from={t0 + 4*period + q_hi} to={t0 + 4*period + q_hi + span}
+.meas tran i5_mid avg i(vread) from={t0 + 5*period + i_mid} to={t0 + 5*period + i_mid + span}
+.meas tran q5_mid avg i(vread) from={t0 + 5*period + q_mid} to={t0 + 5*period + q_mid + span}
+.meas tran i6_mid avg i(vread) from={t0 + 6*period + i_mid} to={t0 + 6*period + i_mid + span}
+.meas tran q6_mid avg i(vread) from={t0 + 6*period + q_mid} to={t0 + 6*period + q_mid + span}
+.meas tran i7_mid avg i(vread) from={t0 + 7*period + i_mid} to={t0 + 7*period + i_mid + span}
+.meas tran q7_mid avg i(vread) from={t0 + 7*period + q_mid} to={t0 + 7*period + q_mid + span}
 .meas tran i_mem avg i(vread) from={t_off + (offi_start + dwell - 10)*cycle} to={t_off + (offi_start + dwell)*cycle}
 .meas tran q_mem avg i(vread) from={t_off + (offq_start + dwell - 10)*cycle} to={t_off + (offq_start + dwell)*cycle}
 
@@ -147,6 +163,10 @@ vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 .meas tran stored_na param='1e9*q_mem'
 .meas tran residue_na param='2e9/3*sqrt(pow(i1_mid - (i2_mid + i3_mid)/2, 2) + 0.75*pow(i2_mid - i3_mid, 2))'
 .meas tran residue_na param='2e9/3*sqrt(pow(q1_mid - (q2_mid + q3_mid)/2, 2) + 0.75*pow(q2_mid - q3_mid, 2))'
+
+* supply to stored current at 13 MHz, the amplitude from the three ripple phases
+.meas tran supply_ns param='2e9/3*sqrt(pow(i5_mid - (i6_mid + i7_mid)/2, 2) + 0.75*pow(i6_mid - i7_mid, 2))/ripple_amp'
+.meas tran supply_ns param='2e9/3*sqrt(pow(q5_mid - (q6_mid + q7_mid)/2, 2) + 0.75*pow(q6_mid - q7_mid, 2))/ripple_amp'
 
 * write ranges in block 0, at the close of the last fine sample of each channel
 * M2 must stay well above zero and its cascode saturated, M3 within its amplifier's range

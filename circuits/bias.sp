@@ -76,8 +76,8 @@ xnbc_source NBC PB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=
 xnbc_diode NBC NBC nbc_foot VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xnbc_drop nbc_foot VSS VSS sky130_fd_pr__res_xhigh_po_0p35 L=27
 
-* pmos cascode line: a pb unit below 180 kohm at 1 uA
-xpbc_drop VDDA pbc_head VSS sky130_fd_pr__res_xhigh_po_0p35 L=24
+* pmos cascode line: a pb unit below 240 kohm at 1 uA, low enough for the narrow lowpass cascodes
+xpbc_drop VDDA pbc_head VSS sky130_fd_pr__res_xhigh_po_0p35 L=32
 xpbc_diode PBC PBC pbc_head VDDA sky130_fd_pr__pfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xpbc_sink PBC NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 

@@ -10,24 +10,32 @@
 * PD has no load here: every branch of the core hangs off the bias lines, which are off while PD is high.
 .subckt core VDDA VSS VSIG VGR CLK1 CLK2 RAMP CMPIN NB NBC PB PBC PD TRACK PRESET COARSE FINE JOIN CINT XHOLD MUXI MUXQ
 
+* quiet rail
+* The switch drivers and the pmos wells around X, G2, G3 and GM1 run from VDDA through a
+* 0.8 MHz low-pass referred to VSS, as the memory is, so that 13 MHz supply ripple does not
+* reach the stored current through their gate and junction capacitance. It carries only
+* switching charge and leakage: some 10 fC an edge against 1 pF.
+xrq VDDA vddq VSS sky130_fd_pr__res_xhigh_po_0p35 l=35
+xcq vddq VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
 * replica chain for the fixed branches
 * The replica mixer's gate sits on the mixer-bias loop's own replica follower, at the
 * level of VGB, so CLK1 coupled through its gate never reaches VGB or VSIG.
 xmixr dr VGR CLK1 VSS mixer
 xlpr VDDA VSS dr xr NB PBC lowpass
-xrep VDDA VSS xr gm1 NBC TRACK replica
+xrep VDDA VSS vddq xr gm1 NBC TRACK replica
 
 * in-phase channel
 xmixi di VSIG CLK1 VSS mixer
 xlpi VDDA VSS di xi NB PBC lowpass
-xmemi VDDA VSS xi xi RAMP gm1 g2i g3i NB NBC PB PRESET COARSE FINE memory
-xinti VDDA VSS xi RAMP CMPIN JOIN CINT XHOLD MUXI integrator
+xmemi VDDA VSS vddq xi xi RAMP gm1 g2i g3i NB NBC PB PRESET COARSE FINE memory
+xinti VDDA VSS vddq xi RAMP CMPIN JOIN CINT XHOLD MUXI integrator
 
 * quadrature channel
 xmixq dq VSIG CLK2 VSS mixer
 xlpq VDDA VSS dq xq NB PBC lowpass
-xmemq VDDA VSS xq xq RAMP gm1 g2q g3q NB NBC PB PRESET COARSE FINE memory
-xintq VDDA VSS xq RAMP CMPIN JOIN CINT XHOLD MUXQ integrator
+xmemq VDDA VSS vddq xq xq RAMP gm1 g2q g3q NB NBC PB PRESET COARSE FINE memory
+xintq VDDA VSS vddq xq RAMP CMPIN JOIN CINT XHOLD MUXQ integrator
 
 xwires VSS VSIG CLK1 CLK2 RAMP CMPIN di dq xi xq g2i g3i g2q g3q dr xr gm1 core_wires
 .ends core

@@ -1,12 +1,12 @@
 * reference for the fixed memory branches, from a replica mixer and low-pass
 
-.subckt replica VDDA VSS IN GM1 NBC TRACK
+.subckt replica VDDA VSS VDDQ IN GM1 NBC TRACK
 
-* control drivers
+* control drivers, on the quiet rail as the memory's
 xtn1 track_b TRACK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xtp1 track_b TRACK VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+xtp1 track_b TRACK VDDQ VDDQ sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 xtn2 track_t track_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xtp2 track_t track_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+xtp2 track_t track_b VDDQ VDDQ sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 
 * five memory units, diode-connected through their cascode
 * each channel's M1 is four of them, so it takes 80 % of the low-pass output
