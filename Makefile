@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/kuriq.toml
 RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
 
-.PHONY: all gmid rtl timing test phase noise trim signoff check clean
+.PHONY: all gmid rtl timing test phase noise trim dark converter mismatch signoff check clean
 
 all: rtl timing
 
@@ -38,6 +38,16 @@ noise:
 
 trim: rtl timing
 	$(PYTHON) scripts/trim.py --out build/trim
+
+# recorded runs, each writing its table under doc/
+dark: rtl timing
+	$(PYTHON) scripts/dark_run.py --out build/dark
+
+converter: rtl timing
+	$(PYTHON) scripts/converter_run.py --out build/converter
+
+mismatch: rtl timing
+	$(PYTHON) scripts/mismatch_run.py --out build/mismatch
 
 signoff: rtl timing
 	$(SIGNOFF) run $(CONFIG)
