@@ -66,7 +66,8 @@ Plan review
      - blocks
      - VGB is driven by a follower inside the replica loop, and VSIG is held at
        VGB with PD high and early in the wake step.
-     - ``wakeup``, ``loop_phase_margin``. The dark run is not made yet.
+     - ``wakeup``, ``loop_phase_margin``. The dark run misses at every corner,
+       with I = -2 and Q = 2 at tt (Dark run).
    * - 7
      - The clock enters at the mixer source, so the clock factor is 40 mV / UT and
        the signal is 23 % larger than planned.
@@ -79,7 +80,8 @@ Plan review
      - blocks
      - Budget rebuilt line by line. A third ramp is not taken, because the
        specification fixes two ramps.
-     - Phase rows. The dark run is not made yet.
+     - Phase rows. The dark run misses at every corner, with I = -2 and Q = 2
+       at tt and ss_cold and I = -3 and Q = 3 at ff_hot (Dark run).
    * - 9
      - A 130 MHz TIA with the photodiode load needs 2.1 to 3.7 mS, which 90 uA
        cannot give.

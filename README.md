@@ -77,6 +77,14 @@ reads at VMID - 256 mV. Both are listed in `signoff/pending` with the logic, flo
 rows that are not built yet, and `doc/failures.rst` records each failure met and
 each missed limit's attempts.
 
+Two recorded runs on the schematic back the budgets. The dark run (`make dark`), a
+whole measurement with the light stepped at EMIT and no modulation, misses at every
+corner: I = -2 and Q = 2 at tt and ss_cold, and I = -3 and Q = 3 at ff_hot, so the
+offset is there without any signal. The converter run (`make converter`) sets known
+voltages on both Cint plates: 10 of its 14 conversions miss the ideal code of the
+comparator input by more than 0.5 LSB, by up to 2.2 LSB at codes near 55, and two of
+its three runs at ss_cold failed on an operating-point error. Both tables are in `doc/`.
+
 One whole-channel phase sequence at tt, settled start included, took 230 s of CPU
 time (228 s user, 1.7 s system) on an otherwise idle machine, measured with
 `/usr/bin/time -v ngspice -b run.sp` in the folder that the run above left for
@@ -97,6 +105,9 @@ the items listed in `signoff/pending`.
 | `make trim` | finds the phase offset at typical and 27 C and writes `kuriq/trim.toml` |
 | `make gmid` | writes the gm/ID tables that the circuits were sized from |
 | `make noise` | front-end noise estimate from `.noise` at three corners |
+| `make dark` | the dark run at every corner, written to `doc/dark_run.rst` |
+| `make converter` | the converter run at every corner, written to `doc/converter_run.rst` |
+| `make mismatch` | 30 fixed-seed mismatch samples of phase 30 at typical, written to `doc/mismatch_run.rst` |
 
 `.ci/run` installs what the checks use and runs `make check`.
 
@@ -108,7 +119,7 @@ the items listed in `signoff/pending`.
 | `rtl/` | the sequencer, its package and the cosimulation wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
 | `kuriq/` | the measurement code and the trim constant |
-| `scripts/` | gm/ID tables, the timing include and the trim search |
+| `scripts/` | gm/ID tables, the timing include, the trim search and the recorded runs |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `tests/` | tests of the measurement code and their inputs |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the tables of the recorded runs |
