@@ -20,14 +20,15 @@ xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1
 * level switches
 * They close for the last 8 cycles of the integration and open half a cycle after JOIN, so the
 * plates hold exactly their level when XHOLD closes, and the charge of JOIN is not counted.
+* Each is a 10 mS conductance scaled by FORCE, so it is exactly open at the operating point. With
+* sw elements the operating point at ss_cold ran into an overflow in a memory resistor's model.
 .param force_close={t_emit_fall_short - 8 * conversion_period}
 .param force_open={t_emit_fall_short + conversion_period / 2}
 vforce force 0 pwl(0 0 {force_close} 0 {force_close + 0.1n} 1 {force_open} 1 {force_open + 0.1n} 0)
 vlevel_i source_i 0 {vmid + level_i}
 vlevel_q source_q 0 {vmid + level_q}
-sforce_i xchannel.xdut.xcore.xinti.top source_i force 0 ideal
-sforce_q xchannel.xdut.xcore.xintq.top source_q force 0 ideal
-.model ideal sw vt=0.5 vh=0.1 ron=100 roff=1e15
+bforce_i xchannel.xdut.xcore.xinti.top source_i i = 0.01 * v(force) * (v(xchannel.xdut.xcore.xinti.top) - v(source_i))
+bforce_q xchannel.xdut.xcore.xintq.top source_q i = 0.01 * v(force) * (v(xchannel.xdut.xcore.xintq.top) - v(source_q))
 
 .options klu trtol=0.25
 .tran 1n {t_done_short + 30 * conversion_period} 0 1n

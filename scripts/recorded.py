@@ -70,8 +70,12 @@ def trouble(run):
     log = run / "run.log"
     if not log.is_file():
         return f"no run in {shown(run)}"
-    found = channels.BROKEN.search(log.read_text(errors="replace"))
-    return f"ngspice: {found[0].strip()} in {shown(log)}" if found else None
+    text = log.read_text(errors="replace")
+    found = channels.BROKEN.search(text)
+    if not found:
+        return None
+    line = text[text.rfind("\n", 0, found.start()) + 1:].split("\n", 1)[0].strip()
+    return f"ngspice: {line} in {shown(log)}"
 
 
 def figures(path, names):
