@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/kuriq.toml
 RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
 
-.PHONY: all gmid rtl timing test phase noise trim signoff check clean
+.PHONY: all gmid rtl timing test phase noise crossed trim signoff check clean
 
 all: rtl timing
 
@@ -35,6 +35,10 @@ phase: rtl timing
 # front-end noise estimate from .noise, sampled and integrated as the memory does
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise_frontend --corner tt,ss_cold,ff_hot --out build/noise
+
+# each block's shortest bench at the crossed corners, two runs at a time, into doc/corners.rst
+crossed: rtl timing
+	$(PYTHON) scripts/crossed.py --signoff $(SIGNOFF) --out build/crossed
 
 trim: rtl timing
 	$(PYTHON) scripts/trim.py --out build/trim

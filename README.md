@@ -97,6 +97,7 @@ the items listed in `signoff/pending`.
 | `make trim` | finds the phase offset at typical and 27 C and writes `kuriq/trim.toml` |
 | `make gmid` | writes the gm/ID tables that the circuits were sized from |
 | `make noise` | front-end noise estimate from `.noise` at three corners |
+| `make crossed` | each block's shortest testbench at the crossed corners of supply, temperature and process, written to `doc/corners.rst` |
 
 `.ci/run` installs what the checks use and runs `make check`.
 
@@ -108,7 +109,7 @@ the items listed in `signoff/pending`.
 | `rtl/` | the sequencer, its package and the cosimulation wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
 | `kuriq/` | the measurement code and the trim constant |
-| `scripts/` | gm/ID tables, the timing include and the trim search |
+| `scripts/` | gm/ID tables, the timing include, the trim search and the crossed-corner runs |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `tests/` | tests of the measurement code and their inputs |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures and the crossed corners |
