@@ -211,7 +211,7 @@ def sim_problems(bench, output):
         where, printed = line.split(": ", 1)
         items = re.sub(r" and \d+ more$", "", printed.strip()).split(", ")
         if not all(re.fullmatch(r"[A-Za-z_]\w*=\S+", item) for item in items):
-            problems.append(f"{where}: {printed.strip()[:160]}")
+            problems.append(f"{where}: {printed.split('; see ')[0].strip()}")
     return problems
 
 

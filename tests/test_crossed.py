@@ -44,11 +44,11 @@ def test_garbled_or_missing_figures_fail(tmp_path):
 
 
 def test_run_without_log_fails(tmp_path):
-    output = "powerdown tt: ngspice: ERROR: fatal error in ngspice, exit(1)\n"
+    output = "powerdown tt: ngspice: ERROR: fatal error in ngspice, exit(1); see run.log\n"
     result = crossed.evaluate(BENCHES["powerdown"], "tt", 0, output, tmp_path, 1.0)
     assert "no run log" in result.failures
     assert "current_na missing" in result.failures
-    assert any(failure.startswith("powerdown tt: ngspice") for failure in result.failures)
+    assert "powerdown tt: ngspice: ERROR: fatal error in ngspice, exit(1)" in result.failures
 
 
 def test_limit_missed_by_a_known_figure():
