@@ -108,6 +108,7 @@ the items listed in `signoff/pending`.
 | `make dark` | the dark run at every corner, written to `doc/dark_run.rst` |
 | `make converter` | the converter run at every corner, written to `doc/converter_run.rst` |
 | `make mismatch` | 30 fixed-seed mismatch samples of phase 30 at typical, written to `doc/mismatch_run.rst` |
+| `make crossed` | each block's shortest testbench at the crossed corners of supply, temperature and process, written to `doc/corners.rst` |
 
 `.ci/run` installs what the checks use and runs `make check`.
 
@@ -119,7 +120,7 @@ the items listed in `signoff/pending`.
 | `rtl/` | the sequencer, its package and the cosimulation wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
 | `kuriq/` | the measurement code and the trim constant |
-| `scripts/` | gm/ID tables, the timing include, the trim search and the recorded runs |
+| `scripts/` | gm/ID tables, the timing include, the trim search, the recorded runs and the crossed-corner runs |
 | `signoff/` | the locked limits, the configuration and the list of open items |
 | `tests/` | tests of the measurement code and their inputs |
-| `doc/` | design review, design failures and the tables of the recorded runs |
+| `doc/` | design review, design failures, the crossed corners and the tables of the recorded runs |
