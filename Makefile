@@ -1,4 +1,5 @@
 PYTHON ?= python3
+WORKERS ?= 2
 SIGNOFF ?= signoff
 CONFIG = signoff/kuriq.toml
 RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
@@ -36,9 +37,9 @@ phase: rtl timing
 noise:
 	$(SIGNOFF) sim $(CONFIG) noise_frontend --corner tt,ss_cold,ff_hot --out build/noise
 
-# each block's shortest bench at the crossed corners, two runs at a time, into doc/corners.rst
+# each block's shortest bench at the crossed corners, WORKERS runs at a time, into doc/corners.rst
 crossed: rtl timing
-	$(PYTHON) scripts/crossed.py --signoff $(SIGNOFF) --out build/crossed
+	$(PYTHON) scripts/crossed.py --signoff $(SIGNOFF) --out build/crossed --workers $(WORKERS)
 
 trim: rtl timing
 	$(PYTHON) scripts/trim.py --out build/trim
@@ -59,11 +60,13 @@ signoff: rtl timing
 clean:
 	rm -rf build
 
-# the test command: measurement-code tests, then the whole sign-off
+# the test command: measurement-code tests, then the whole sign-off of each configuration
 check: rtl timing
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
+	$(SIGNOFF) run signoff/crossed.toml | tee build/signoff_crossed.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
+	@tail -n 1 build/signoff_crossed.log | grep -Eq "^SIGNOFF (PASS|OPEN)"

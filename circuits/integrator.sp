@@ -47,8 +47,11 @@ xdhn X xhold_b X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 xdhp X xhold_t X VDDQ sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * capacitor to the comparator, dummies on the capacitor side
+* The mux counts when it closes, and a closing switch draws its whole channel charge
+* from the joined node, so the dummies are as large as the switch. Half-size ones left
+* the comparator input 4 mV high at ff, 70 C, about 1 LSB common to I and Q.
 xwmn top mux_t CMPIN VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 xwmp top mux_b CMPIN VDDQ sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-xdmn top mux_b top VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-xdmp top mux_t top VDDQ sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+xdmn top mux_b top VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+xdmp top mux_t top VDDQ sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 .ends integrator

@@ -21,8 +21,9 @@ xload load_mid load_gate VDDA VDDA sky130_fd_pr__pfet_01v8 W=56 L=0.5 ad=8.12 as
 * above the channel.
 xfeedback1 out feedback_gate feedback_mid VSS sky130_fd_pr__nfet_03v3_nvt W=0.5 L=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
 xfeedback2 feedback_mid feedback_gate PDIN VSS sky130_fd_pr__nfet_03v3_nvt W=0.5 L=0.65 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
-* 20 fF: 61 deg of phase margin and 210 MHz closed loop
-xfeedback_cap out PDIN sky130_fd_pr__cap_mim_m3_1 W=3 L=3
+* 24 fF: 65 deg of phase margin and 180 MHz closed loop at tt, and 59 deg at ss, 0 C with
+* fast passives, the worst crossing
+xfeedback_cap out PDIN sky130_fd_pr__cap_mim_m3_1 W=3.3 L=3.3
 
 * feedback gate bias
 * The diode chain repeats the feedback device and hangs from the resistor midpoint,

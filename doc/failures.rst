@@ -256,6 +256,33 @@ Second operating point of the fine loop in the loops bench
    operating point, and finds 50.0 deg at tt, 52.5 deg at ss_cold and 46.7 deg at
    ff_hot (``signoff sim signoff/kuriq.toml loops --corner CORNER``).
 
+Supply ripple stored by the memory
+   The memory stored whatever 13 MHz current reached X when its last fine sample
+   closed. An AC run of the core with the switches as in that sample, X held by an
+   ideal source and an ammeter on each device at X, found 0.52 uA/V at tt: 0.23 from
+   the integrator's switches, whose off gates, dummies and n-wells sat on VDDA,
+   0.20 from the drain and gate of the low-pass output cascode (20 um wide, gate on
+   PBC and well on its source, both riding on the supply), and 0.10 from the
+   gate-drain overlap of the sampling amplifier's input, whose drain sits on a pmos
+   diode. The fine loop stored about a tenth of it, some 51 nS. The switch drivers
+   and pmos wells around X, G2, G3 and GM1 now run from a quiet rail (200 kohm and
+   1 pF from VDDA, referred to VSS), the cascode is 4 um wide with PBC moved down
+   to keep its headroom, and the amplifier's inputs are 1 um wide. The memory
+   bench prints the transconductance from VDDA to the stored current at 13 MHz
+   (three ripple phases on the close of the last fine sample): 1.9 to 2.7 nS at
+   the three corners against 8.9 nS (``signoff sim signoff/kuriq.toml memory
+   --corner CORNER``), and the ripple row fell from 8.3 to 1.5 deg at tt and from
+   13.0 to 2.1 deg at ff_hot (``signoff sim signoff/kuriq.toml ripple --corner
+   CORNER``).
+
+Fine loop margin after the ripple repair
+   With the smaller cascode and amplifier inputs, X carried about 10 fF less, and
+   the fine loop's crossover rose to 2.9 MHz at ff_hot, where its phase margin fell
+   to 42.7 deg. The triode degeneration of the amplifier was doubled (L = 8), which
+   brings the crossover to 2.2 MHz and the margin to 52.7 deg at ff_hot, 55.5 at
+   tt and 56.2 at ss_cold (``signoff sim signoff/kuriq.toml loops --corner
+   CORNER``).
+
 Charge sharing with the comparator input
    Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
    against the 15 fF allowed for in its sizing, because the comparator's 128 fF
@@ -304,12 +331,25 @@ Memory readback error, at most 0.1 % (schematic)
       step, so the cause is not a DC output conductance and is not yet found.
    3. Wider M1 and replica cascodes and a longer low-pass cascode: 0.096 % at tt,
       0.113 % at ss_cold, and the wake-up at ss_cold broke (see above). Undone.
+   4. The ripple repair (a 4 um low-pass cascode, 1 um amplifier inputs, the quiet
+      rail): 0.141 % at tt and 0.181 % at ff_hot, again in the first read of the
+      in-phase channel at VMID - 256 mV. The same deck with 150-cycle reads at tt
+      brings that read from 0.82 to 0.18 nA, so most of the error is a transient
+      that the reads do not wait for: each step of X and RAMP kicks NB by about
+      1 mV through the sampling amplifiers' tails, and the low-pass filters carry
+      it to their output, where it decays over about 1 us.
+   5. Reads of 100 cycles: 0.19 % at tt, 0.23 % at ss_cold and 0.17 % at ff_hot,
+      now in the first read of the quadrature channel, whose X floats on its Cint
+      while the in-phase channel is read and then steps further onto CMPIN. The
+      reads went back to 60 cycles.
 
 Phase shift under supply ripple, at most 4 deg (schematic)
    13.0 deg at ff_hot, 8.3 deg at tt and 5.5 deg at ss_cold in the whole
-   sign-off run, with the channel started settled. No attempt at it has been
-   made yet: the path from VDDA to the stored current at 13 MHz is still to be
-   found and cut.
+   sign-off run, with the channel started settled.
+
+   1. The quiet rail, the narrow low-pass cascode and amplifier inputs (see
+      "Supply ripple stored by the memory"): 1.5 deg at tt and 2.1 deg at ff_hot.
+      Met.
 
 Supply current with PD high, at most 100 nA (schematic)
    1. 311 nA at ff_hot with PD raised in the middle of an integration (the whole

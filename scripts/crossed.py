@@ -395,6 +395,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/crossed", help="folder for the configuration and runs")
     parser.add_argument("--document", default=DOCUMENT)
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="signoff runs at once, one ngspice process each")
     args = parser.parse_args(argv)
 
     out = (ROOT / args.out).resolve()
@@ -404,11 +405,11 @@ def main(argv=None):
     changed = [line[3:] for line in git("status", "--porcelain").splitlines()
                if line[3:] != args.document]
 
-    # longest first, so the two workers end together
+    # longest first, so the workers end together
     order = ("memory", "powerdown", "comparator", "loops", "tia_loop")
     jobs = sorted(((bench, corner) for bench in BENCHES for corner in bench.corners),
                   key=lambda job: order.index(job[0].name))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=args.workers) as pool:
         done = list(pool.map(lambda job: simulate(args.signoff, config, job[0], job[1], out), jobs))
 
     by_run = {(r.bench.name, r.corner): r for r in done}
