@@ -46,13 +46,13 @@ trim: rtl timing
 
 # recorded runs, each writing its table under doc/
 dark: rtl timing
-	$(PYTHON) scripts/dark_run.py --out build/dark
+	$(PYTHON) scripts/dark_run.py --out build/dark --jobs $(WORKERS)
 
 converter: rtl timing
-	$(PYTHON) scripts/converter_run.py --out build/converter
+	$(PYTHON) scripts/converter_run.py --out build/converter --jobs $(WORKERS)
 
 mismatch: rtl timing
-	$(PYTHON) scripts/mismatch_run.py --out build/mismatch
+	$(PYTHON) scripts/mismatch_run.py --out build/mismatch --jobs $(WORKERS)
 
 signoff: rtl timing
 	$(SIGNOFF) run $(CONFIG)
