@@ -277,7 +277,26 @@ named.
    * - 24
      - Supply ripple, started settled, moved phase 30 by up to 17.4 deg at tt.
      - blocks
-     - Not mended yet. The path from VDDA to the stored current at 13 MHz is to
-       be found and cut to 10 dB under 28 nS.
-     - ``ripple_shift``: 13.0 deg at ff_hot, 8.3 at tt and 5.5 at ss_cold in the
-       whole sign-off run, listed.
+     - 0.52 uA/V of 13 MHz current reached X at tt, from the integrator
+       switches' gates and wells, the low-pass cascode and the amplifier input's
+       overlap. Their drivers and wells run from a quiet rail referred to VSS,
+       the cascode is 4 um wide and the inputs 1 um.
+     - ``ripple_shift`` at every corner; the memory bench prints the
+       transconductance from VDDA to the stored current, 1.9 to 2.7 nS against
+       8.9.
+   * - 25
+     - The crossed corners: the TIA had 53.9 deg at ss, 0 C with fast passives,
+       and the fine sampling loop 40.3 deg at sf, 1.98 V, 42.8 deg at ff, 70 C
+       with slow passives and no operating point at ff, 0 C, 1.98 V.
+     - degrades
+     - The TIA feedback capacitor is 24 fF and the fine loop's degeneration is
+       doubled.
+     - ``signoff/crossed.toml`` keeps the four cases as rows; ``make crossed``
+       runs every block's shortest bench at the ten crossings.
+   * - 26
+     - With no light the codes sat at -2 and 1 at tt: the mux left the comparator
+       input 4 mV high, about 1 LSB common to I and Q.
+     - degrades
+     - The mux dummies are as large as the switch, because the mux counts when it
+       closes.
+     - ``make converter``, ``make dark``; phase rows.

@@ -283,6 +283,40 @@ Fine loop margin after the ripple repair
    tt and 56.2 at ss_cold (``signoff sim signoff/kuriq.toml loops --corner
    CORNER``).
 
+Offset of the converter at the mux
+   With no light at all, the codes at tt were -2 and 1 while X moved by under 4 mV
+   in the integration (``signoff sim signoff/kuriq.toml phase --corner tt --at
+   pd_mean=0 --at pd_amplitude=0``), so most of the offset common to I and Q sat
+   in the conversion. The converter bench put the comparator input 4.0 mV above
+   0.70 times the Cint plate at ff_hot, about 1 LSB. The mux closes on the
+   conversion, and a closing switch draws its whole channel charge from the node it
+   joins, which half-size dummies only half return. Dummies the size of the switch
+   leave -0.45 mV (``signoff sim signoff/kuriq.toml converter --corner ff_hot --at
+   case=3``), and the worst phase error at ff_hot fell from 10.6 to 7.9 deg after
+   the trim.
+
+TIA margin at slow devices with fast passives
+   The crossed corners found 53.9 deg of TIA phase margin at ss, 1.62 V, 0 C with
+   res and cap low, against 55. The feedback capacitor grew from 20 to 24 fF, which
+   gives 58.8 deg there and 65.5 deg at tt, with the closed loop at 180 MHz
+   (``signoff sim build/crossed/crossed.toml tia_loop --corner CORNER``). The
+   crossing is kept as a row of ``signoff/crossed.toml``.
+
+Fine loop at the crossed corners
+   Before its degeneration doubled, the fine sampling loop had 40.3 deg at sf with
+   1.98 V and 42.8 deg at ff, 70 C with slow passives, and at ff, 0 C, 1.98 V the
+   loops bench settled on a second operating point with X at 1.79 V and found no
+   crossover. With the final memory the three give 47.1, 49.0 and 53.4 deg, and
+   they are kept as rows of ``signoff/crossed.toml``.
+
+Wake-up after the ripple repair
+   The woken run at ss_cold stored 0.219 nA away from the awake run in the
+   in-phase channel with the 250-cycle wake, and 0.119 nA with 280 cycles. Probes
+   on both runs showed the replica low-pass still ringing when TRACK fell: its n3
+   was 2.3 mV off the awake run at cycle 280 and 0.6 mV off at cycle 300, and the
+   held M1 gate kept 0.37 mV of it. A 290-cycle wake ends the last memory sample
+   4.96 us after PD falls.
+
 Charge sharing with the comparator input
    Cint (a 6 um by 6 um MIM) lost 38 % of its step to CMPIN when the mux closed,
    against the 15 fF allowed for in its sizing, because the comparator's 128 fF

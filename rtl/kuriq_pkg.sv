@@ -1,7 +1,7 @@
 package kuriq_pkg;
 
   // wake length: benches that start awake build with KURIQ_SHORT_WAKE
-  localparam int unsigned WAKE_FULL_CYCLES  = 280;
+  localparam int unsigned WAKE_FULL_CYCLES  = 290;
   localparam int unsigned WAKE_SHORT_CYCLES = 100;
 `ifdef KURIQ_SHORT_WAKE
   localparam int unsigned WAKE_CYCLES = WAKE_SHORT_CYCLES;
