@@ -14,7 +14,8 @@
 * The switch drivers and the pmos wells around X, G2, G3 and GM1 run from VDDA through a
 * 0.8 MHz low-pass referred to VSS, as the memory is, so that 13 MHz supply ripple does not
 * reach the stored current through their gate and junction capacitance. It carries only
-* switching charge and leakage: some 10 fC an edge against 1 pF.
+* switching charge and leakage, and dips by 26 to 38 mV at an edge of FINE, JOIN or a
+* mux at ff, 70 C, which it recovers in about 200 ns.
 xrq VDDA vddq VSS sky130_fd_pr__res_xhigh_po_0p35 l=35
 xcq vddq VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

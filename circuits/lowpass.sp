@@ -39,7 +39,7 @@ xdps VSS ps sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 * gm/ID 17 at 57 nA/um, L=2
 xout pd n3 ps VDDA sky130_fd_pr__pfet_01v8 W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1
 * W/L 8, narrow because its gate and well ride on the supply and every fF from them to X
-* stores 13 MHz ripple; PBC sits low enough to leave the output device 0.2 V at ss.
+* stores 13 MHz ripple; PBC sits low enough to leave the output device 0.17 V at ss.
 * short, so that it loads X little when X leaves its range; the body sits on the source in its own well
 xcas OUT PBC pd pd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 .ends lowpass

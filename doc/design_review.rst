@@ -300,3 +300,24 @@ named.
      - The mux dummies are as large as the switch, because the mux counts when it
        closes.
      - ``make converter``, ``make dark``; phase rows.
+   * - 27
+     - With 1 um inputs the sampling amplifier's tail keeps 85 mV against a
+       saturation voltage of 97 mV at ss_cold with X at VMID, and its output
+       conductance rises from 0.52 to 3.44 uS (operating point of the bias cell
+       and one memory). The reads at VMID - 256 mV push it further.
+     - degrades
+     - Not mended. Low-threshold 1 um inputs would keep the small overlap and
+       give the tail back about 60 mV.
+     - Listed (``amplifier_tail_headroom``); ``memory_readback``,
+       ``loop_phase_margin``.
+   * - 28
+     - The quiet rail dips by 26 to 38 mV at an edge of FINE, JOIN or a mux at
+       ff_hot and recovers in about 200 ns, after the fine switch has opened, so
+       its recovery reaches the held gates through the on dummies and the
+       leakage-balance devices. By hand, some 0.2 mV on G2, about 0.4 nA common to
+       I and Q; not simulated.
+     - degrades
+     - Not mended. The static loads of the rail (wells, the leakage-balance
+       devices, the degeneration gates) could take a filter of their own, apart
+       from the drivers' switching charge.
+     - Listed (``quiet_rail_dip``); ``memory_readback``, ``make dark``.

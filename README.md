@@ -15,8 +15,10 @@ which holds the background and clock-squared terms, so that only the term in
 cos(phi) or sin(phi) is integrated on a MIM capacitor. In each memory, M1 mirrors
 four fifths of a replica mixer and low-pass and is held from the end of the wake
 step, M2 is written diode-connected through its cascode, and M3 is written by a
-sampling amplifier that holds X at RAMP. One comparator converts both integrators
-by single slope against an external ramp, and a SystemVerilog sequencer runs the
+sampling amplifier that holds X at RAMP. The switch drivers and the wells around X
+run from a quiet rail, VDDA filtered into a capacitor to VSS, so that supply ripple
+does not reach the stored current. One comparator converts both integrators by
+single slope against an external ramp, and a SystemVerilog sequencer runs the
 measurement and counts the codes.
 
 ```
