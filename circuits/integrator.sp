@@ -23,7 +23,8 @@ xmn2 mux_t mux_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd
 xmp2 mux_t mux_b VDDQ VDDQ sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 
 * integrating capacitor
-* 67 fF: 39 LSB at the comparator, with its 40 fF input sharing the charge
+* 67 fF, sized with the comparator's input: the mux passes 0.70 to 0.76 of the plate
+* voltage to it, and the amplitude spans 31 to 54 LSB over the corners
 xcint top VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * join, dummies on both sides

@@ -290,7 +290,34 @@ def write_config(path):
     path.write_text("\n".join(out))
 
 
-def simulate(signoff, config, bench, corner, out):
+def reused(bench, corner, out):
+    """The result of an earlier run in the same folder, or None if it has not finished there."""
+    folder = out / bench.name / corner
+    log = folder / "sim.log"
+    if not log.is_file():
+        return None
+    text = log.read_text(errors="replace")
+    output = text.split("\n", 1)[1] if "\n" in text else ""
+    trailer = re.search(r"(?m)^crossed: exit (\S+) after (\S+) s$", output)
+    if trailer:
+        returncode = None if trailer[1] == "none" else int(trailer[1])
+        seconds = float(trailer[2])
+    elif re.search(r"(?m)^(row \S+, |Not a sign-off)", output):
+        # written before the trailer existed: signoff sim exits 1 on a missed row and 0 otherwise
+        returncode = 1 if re.search(r"(?m)^row \S+, missed", output) else 0
+        seconds = float("nan")
+    else:
+        return None
+    result = evaluate(bench, corner, returncode, output, folder, seconds)
+    print(f"{bench.name} {corner}: {result.verdict} (reused)", flush=True)
+    return result
+
+
+def simulate(signoff, config, bench, corner, out, reuse=False):
+    if reuse:
+        earlier = reused(bench, corner, out)
+        if earlier:
+            return earlier
     folder = out / bench.name / corner
     command = [signoff, "sim", os.path.relpath(config, ROOT), bench.name, "--corner", corner,
                "--samples", "0", "-j", "1", "--out", os.path.relpath(folder, ROOT)]
@@ -302,7 +329,8 @@ def simulate(signoff, config, bench, corner, out):
         returncode, output = None, f"signoff sim did not start: {error}\n"
     seconds = time.monotonic() - start
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sim.log").write_text(" ".join(command) + "\n" + output)
+    code = "none" if returncode is None else returncode
+    (folder / "sim.log").write_text(" ".join(command) + "\n" + output + f"\ncrossed: exit {code} after {seconds:.0f} s\n")
     result = evaluate(bench, corner, returncode, output, folder, seconds)
     print(f"{bench.name} {corner}: {result.verdict} ({seconds:.0f} s)", flush=True)
     return result
@@ -371,7 +399,7 @@ def document(results, command, commit, changed):
             limit = figure.limit()
             headings.append(f"{figure.heading}, {limit}" if limit else figure.heading)
         headings += ["Verdict", "Run time (s)"]
-        rows = [[r.corner, *r.cells, r.verdict, f"{r.seconds:.0f}"] for r in mine]
+        rows = [[r.corner, *r.cells, r.verdict, "not recorded" if math.isnan(r.seconds) else f"{r.seconds:.0f}"] for r in mine]
         out += list_table(headings, rows)
 
     out += heading("Sequencer", "-")
@@ -396,6 +424,7 @@ def main(argv=None):
     parser.add_argument("--document", default=DOCUMENT)
     parser.add_argument("--signoff", default="signoff")
     parser.add_argument("--workers", type=int, default=WORKERS, help="signoff runs at once, one ngspice process each")
+    parser.add_argument("--reuse", action="store_true", help="take runs that finished in --out before, and run the rest")
     args = parser.parse_args(argv)
 
     out = (ROOT / args.out).resolve()
@@ -410,7 +439,7 @@ def main(argv=None):
     jobs = sorted(((bench, corner) for bench in BENCHES for corner in bench.corners),
                   key=lambda job: order.index(job[0].name))
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
-        done = list(pool.map(lambda job: simulate(args.signoff, config, job[0], job[1], out), jobs))
+        done = list(pool.map(lambda job: simulate(args.signoff, config, job[0], job[1], out, args.reuse), jobs))
 
     by_run = {(r.bench.name, r.corner): r for r in done}
     results = [by_run[bench.name, corner] for bench in BENCHES for corner in bench.corners]

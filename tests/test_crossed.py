@@ -57,3 +57,31 @@ def test_limit_missed_by_a_known_figure():
     assert judged.missed and not judged.failure
     assert crossed.judge(figure, [-0.2]).missed
     assert crossed.judge(figure, [math.nan]).failure
+
+
+def reused_folder(tmp_path, trailer):
+    out = tmp_path / "out"
+    folder = run_folder(out / "loops" / "tt", "loops", "crossed_loops.log")
+    output = "loops tt: phase_margin_deg=50.01..78.992\nrow loop_phase_margin, missed on the schematic: 40 deg\n"
+    (folder / "sim.log").write_text("signoff sim ...\n" + output + trailer)
+    return out
+
+
+def test_reused_run_keeps_its_exit_and_time(tmp_path):
+    out = reused_folder(tmp_path, "crossed: exit 2 after 75 s\n")
+    result = crossed.reused(BENCHES["loops"], "tt", out)
+    assert result.seconds == 75
+    assert "signoff sim exited with 2" in result.failures
+
+
+def test_reused_run_without_trailer_takes_its_exit_from_the_rows(tmp_path):
+    out = reused_folder(tmp_path, "")
+    result = crossed.reused(BENCHES["loops"], "tt", out)
+    assert math.isnan(result.seconds)
+    assert not any("exited" in failure for failure in result.failures)
+
+
+def test_unfinished_run_is_not_reused(tmp_path):
+    out = tmp_path / "out"
+    (out / "loops" / "tt").mkdir(parents=True)
+    assert crossed.reused(BENCHES["loops"], "tt", out) is None

@@ -103,7 +103,7 @@ the items listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make phase` | the main job: four phases at typical, printing I, Q, phase and error of each (the 5 uA background runs come along) |
-| `make check` | the tests: measurement-code tests, then the whole sign-off |
+| `make check` | the tests: measurement-code tests, then the whole sign-off of `signoff/kuriq.toml` and of `signoff/crossed.toml` (the crossed corners kept as rows) |
 | `make trim` | finds the phase offset at typical and 27 C and writes `kuriq/trim.toml` |
 | `make gmid` | writes the gm/ID tables that the circuits were sized from |
 | `make noise` | front-end noise estimate from `.noise` at three corners |
@@ -111,6 +111,8 @@ the items listed in `signoff/pending`.
 | `make converter` | the converter run at every corner, written to `doc/converter_run.rst` |
 | `make mismatch` | 30 fixed-seed mismatch samples of phase 30 at typical, written to `doc/mismatch_run.rst` |
 | `make crossed` | each block's shortest testbench at the crossed corners of supply, temperature and process, written to `doc/corners.rst` |
+
+The recorded runs take `WORKERS=N` for the number of simulations at once (2 by default).
 
 `.ci/run` installs what the checks use and runs `make check`.
 
@@ -123,6 +125,6 @@ the items listed in `signoff/pending`.
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
 | `kuriq/` | the measurement code and the trim constant |
 | `scripts/` | gm/ID tables, the timing include, the trim search, the recorded runs and the crossed-corner runs |
-| `signoff/` | the locked limits, the configuration and the list of open items |
+| `signoff/` | the locked limits, the configuration, the crossed-corner configuration and the list of open items |
 | `tests/` | tests of the measurement code and their inputs |
 | `doc/` | design review, design failures, the crossed corners and the tables of the recorded runs |
