@@ -309,6 +309,17 @@ Fine loop at the crossed corners
    crossover. With the final memory the three give 47.1, 49.0 and 53.4 deg, and
    they are kept as rows of ``signoff/crossed.toml``.
 
+Crossed corners after the ripple repair
+   ``doc/corners.rst`` was generated on the circuit before the ripple repair. Its
+   rerun on the final circuit (``make crossed``) was cut short: a run with three
+   workers beside the whole sign-off run let three memory runs pass signoff's
+   30-minute limit, and a restart emptied the folders of five finished ones. What
+   did run on the final circuit: the memory bench at six crossings, 0.142 % at ff,
+   70 C, 1.62 V to 0.185 % at ss, 0 C with fast passives (as at the locked
+   corners), the TIA and loops rows of ``signoff/crossed.toml`` (met), and the
+   loops bench at ff, 0 C, 1.98 V, sf, 1.98 V and ff, 70 C with slow passives (53.4,
+   47.1 and 49.0 deg). The rerun is listed.
+
 Wake-up after the ripple repair
    The woken run at ss_cold stored 0.219 nA away from the awake run in the
    in-phase channel with the 250-cycle wake, and 0.119 nA with 280 cycles. Probes
@@ -350,6 +361,9 @@ Phase error at typical, at most 6 deg (schematic)
       sample, the fine tee, the low-pass clamp diode): untrimmed 12.4, 8.9, 2.4
       and 7.5 deg in the whole sign-off run, worst 5.4 deg after a trim of
       7.79 deg. Met.
+   7. The ripple repair and the full-size mux dummies: untrimmed 11.7, 10.0, 4.6
+      and 8.2 deg, worst 4.0 deg after a trim of 8.64 deg (``make trim``), and
+      7.9 deg at ff_hot in the whole sign-off run. Met.
 
 Memory readback error, at most 0.1 % (schematic)
    Met at 0.044 % by the first memory, driven without the rest of the channel.
@@ -377,6 +391,9 @@ Memory readback error, at most 0.1 % (schematic)
       while the in-phase channel is read and then steps further onto CMPIN. The
       reads went back to 60 cycles.
 
+   The whole sign-off run on the final circuit gives 0.183 % at ff_hot, 0.177 % at
+   ss_cold and 0.143 % at tt. The row stays open.
+
 Phase shift under supply ripple, at most 4 deg (schematic)
    13.0 deg at ff_hot, 8.3 deg at tt and 5.5 deg at ss_cold in the whole
    sign-off run, with the channel started settled.
@@ -384,6 +401,10 @@ Phase shift under supply ripple, at most 4 deg (schematic)
    1. The quiet rail, the narrow low-pass cascode and amplifier inputs (see
       "Supply ripple stored by the memory"): 1.5 deg at tt and 2.1 deg at ff_hot.
       Met.
+   2. With the mux dummies and the 24 fF TIA feedback capacitor as well, the whole
+      sign-off run gives 3.12 deg at ff_hot, 2.36 deg at tt and 1.65 deg at
+      ss_cold. Met. The ripple also moves the amplitude by up to 15 % with its
+      phase, which the row at phase 30 hardly sees; its path is not traced.
 
 Supply current with PD high, at most 100 nA (schematic)
    1. 311 nA at ff_hot with PD raised in the middle of an integration (the whole

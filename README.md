@@ -38,60 +38,61 @@ PDIN -- TIA --||--+-- VSIG ---------+-----------------+
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/kuriq.toml`
-(the test command of this README, run by `.ci/run` on a clean clone), on the
-schematic of every block with estimated wire loads. No layout has been drawn, so no
-figure comes from an extracted netlist, and the real-number model does not exist
-yet. The phase rows are taken after the trim of kuriq/trim.toml (7.787 deg, made by
-`make trim` from that run's four phases at tt).
+The figures below come from one whole sign-off, the test command of this README run
+by `.ci/run` on a clean clone of commit 44aa548 with an empty HOME, on the schematic
+of every block with estimated wire loads. No layout has been drawn, so no figure
+comes from an extracted netlist, and the real-number model does not exist yet. The
+phase rows are taken after the trim of kuriq/trim.toml (8.637 deg, made by `make
+trim` on commit 7681bfa, whose circuits the run's commit keeps but for comments and the full wake, which the phase runs do not use). The commits after
+it change comments, documents, the crossed-corner script and the memory bench's
+time-out only.
 
 | Row | Limit | Worst, schematic | Where | Status |
 |---|---|---|---|---|
-| Phase error, typical | at most 6 deg | 5.41 deg | tt, phase 210 | met |
-| Phase error, every corner | at most 10 deg | 8.04 deg | ff_hot, phase 210 | met |
-| Phase error, mismatch at typical (4 samples) | at most 10 deg | 8.04 deg | tt, phase 210, sample 2 | met |
-| Phase shift, 0 to 500 nA background | at most 3 deg | 0.98 deg | tt, phase 120 | met |
-| Phase shift under supply ripple | at most 4 deg | 13.0 deg | ff_hot (5.5 at ss_cold, 8.3 at tt) | missed |
-| Wake-up to a settled memory sample | at most 5 us | 4.56 us | ss_cold | met, I and Q within 0.059 and 0.028 nA of an awake run |
-| Supply current with PD high | at most 100 nA | 6.6 nA | ff_hot | met |
-| Active supply current | at most 600 uA | 328 uA | tt | met |
-| TIA loop phase margin | at least 55 deg | 61.1 deg | tt, 500 nA | met |
-| Internal loop phase margin | at least 45 deg | 46.7 deg | ff_hot, fine sampling loop | met |
-| Memory readback error | at most 0.1 % | 0.136 % | ff_hot (0.131 at ss_cold, 0.089 at tt) | missed |
-| Stretch: 5 uA background, typical | at most 10 deg | 5.97 deg | tt, phase 30 | met (gates nothing) |
-| Stretch: every corner | at most 5 deg | 8.04 deg | ff_hot, phase 210 | missed (gates nothing) |
+| Phase error, typical | at most 6 deg | 4.01 deg | tt, phase 210 | met |
+| Phase error, every corner | at most 10 deg | 7.90 deg | ff_hot, phase 210 (3.35 at ss_cold) | met |
+| Phase error, mismatch at typical (4 samples) | at most 10 deg | 6.36 deg | tt, phase 30, sample 4 | met |
+| Phase shift, 0 to 500 nA background | at most 3 deg | 0.92 deg | tt, phase 120 | met |
+| Phase shift under supply ripple | at most 4 deg | 3.12 deg | ff_hot (2.36 at tt, 1.65 at ss_cold) | met |
+| Wake-up to a settled memory sample | at most 5 us | 4.96 us | ss_cold | met, I and Q within 0.043 and 0.047 nA of an awake run |
+| Supply current with PD high | at most 100 nA | 6.5 nA | ff_hot | met |
+| Active supply current | at most 600 uA | 326 uA | tt | met |
+| TIA loop phase margin | at least 55 deg | 65.5 deg | tt, no background | met |
+| Internal loop phase margin | at least 45 deg | 52.7 deg | ff_hot, fine sampling loop | met |
+| Memory readback error | at most 0.1 % | 0.183 % | ff_hot (0.177 at ss_cold, 0.143 at tt) | missed |
+| Stretch: 5 uA background, typical | at most 10 deg | 5.77 deg | tt, phase 30 | met (gates nothing) |
+| Stretch: every corner | at most 5 deg | 7.90 deg | ff_hot, phase 210 | missed (gates nothing) |
 
-The run took 1981 s on 8 cores and ended in SIGNOFF OPEN. Its phase figures were
-taken with the trim of the commit before, 7.688 deg; `make trim` was then rerun on
-that run's four phases at tt, which gives 7.787 deg, and the phase figures above
-apply the new trim to the same untrimmed errors (5.31, 7.94 and 7.94 deg before).
-The amplitude spans 38 to 49 LSB at tt, 41 to 53 at ss_cold and 29 to 40 at ff_hot.
-The memory bench prints M2 at 195 to 297 nA at its write, M3 at 28 to 33 nA (it
-spans 0 to about 90 nA), and X's ceiling at 1.02 V at ss_cold, 1.17 V at tt and
-1.32 V at ff_hot.
+The configuration `signoff/crossed.toml` keeps four crossed corners as rows (the TIA
+at ss, 0 C with fast passives, and the fine sampling loop at three crossings), and
+passed in the same run. The planted fault, the sampling amplifier's output load
+resistor drawn four times too large, failed the loop margin row as it must. The run
+took 3729 s, while the recorded runs below shared the machine, and ended in SIGNOFF
+OPEN.
 
-The phase runs at tt carry an offset common to I and Q of about 3 LSB, so the
-trimmed errors at 30 and 210 deg sit at +4.6 and -5.4 deg while those at 120 and
-300 deg stay near 1 deg. The source of that offset is not yet traced. The supply
-ripple row is missed because the memory stores the ripple present when its last
-fine sample closes, and the memory readback misses at ff_hot and ss_cold in the
-reads at VMID - 256 mV. Both are listed in `signoff/pending` with the logic, flow and model
+The amplitude spans 42 to 51 LSB at tt, 46 to 54 at ss_cold and 31 to 43 at ff_hot,
+and X stays within 230 mV of VMID in every phase run. The memory bench prints the
+transconductance from VDDA to the stored current at 13 MHz as 2.0 to 2.9 nS at the
+three corners, against 8.9 nS, and X's ceiling as 1.03 V at ss_cold, 1.19 V at tt
+and 1.35 V at ff_hot. The ceiling at ss_cold lies below VMID + 300 mV, although X
+itself never comes near it.
+
+The memory readback misses in the first read of a channel after X and RAMP step,
+which has not decayed from the kick that the step gives NB through the sampling
+amplifiers' tails. It is listed in `signoff/pending` with the logic, flow and model
 rows that are not built yet, and `doc/failures.rst` records each failure met and
-each missed limit's attempts.
+each missed limit's attempts. One whole-channel phase sequence took 230 s of CPU
+time at tt on an idle machine before the ripple repair, above its budget of 3 CPU
+minutes, and the row is listed.
 
-Two recorded runs on the schematic back the budgets. The dark run (`make dark`), a
-whole measurement with the light stepped at EMIT and no modulation, misses at every
-corner: I = -2 and Q = 2 at tt and ss_cold, and I = -3 and Q = 3 at ff_hot, so the
-offset is there without any signal. The converter run (`make converter`) sets known
-voltages on both Cint plates: 10 of its 14 conversions miss the ideal code of the
-comparator input by more than 0.5 LSB, by up to 2.2 LSB at codes near 55, and two of
-its three runs at ss_cold failed on an operating-point error. Both tables are in `doc/`.
+## Recorded runs
 
-One whole-channel phase sequence at tt, settled start included, took 230 s of CPU
-time (228 s user, 1.7 s system) on an otherwise idle machine, measured with
-`/usr/bin/time -v ngspice -b run.sp` in the folder that the run above left for
-phase 30 at tt. That is above its budget of 3 CPU minutes, and the row is listed in
-`signoff/pending` with its attempts in `doc/failures.rst`.
+| Run | Command | Result, schematic |
+|---|---|---|
+| Mismatch, 30 fixed-seed samples of phase 30 at tt | `make mismatch` | worst 8.27 deg, 30 of 30 within 10 deg (`doc/mismatch_run.rst`) |
+| Dark, every corner | `make dark` | see `doc/dark_run.rst` |
+| Converter, every corner | `make converter` | see `doc/converter_run.rst` |
+| Crossed corners | `make crossed` | see `doc/corners.rst` |
 
 ## Use
 
