@@ -90,8 +90,8 @@ minutes, and the row is listed.
 | Run | Command | Result, schematic |
 |---|---|---|
 | Mismatch, 30 fixed-seed samples of phase 30 at tt | `make mismatch` | worst 8.27 deg, 30 of 30 within 10 deg (`doc/mismatch_run.rst`) |
-| Dark, every corner | `make dark` | see `doc/dark_run.rst` |
-| Converter, every corner | `make converter` | see `doc/converter_run.rst` |
+| Dark, every corner | `make dark` | missed: I and Q codes -2 and 1 at tt, -1 and 1 at ss_cold, -3 and 3 at ff_hot (`doc/dark_run.rst`) |
+| Converter, every corner | `make converter` | missed in 16 of 18 conversions: codes 2 to 4 % larger than the ideal code of the comparator input, up to 2.2 LSB (`doc/converter_run.rst`) |
 | Crossed corners | `make crossed` | see `doc/corners.rst` |
 
 ## Use
