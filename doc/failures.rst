@@ -310,15 +310,14 @@ Fine loop at the crossed corners
    they are kept as rows of ``signoff/crossed.toml``.
 
 Crossed corners after the ripple repair
-   ``doc/corners.rst`` was generated on the circuit before the ripple repair. Its
-   rerun on the final circuit (``make crossed``) was cut short: a run with three
-   workers beside the whole sign-off run let three memory runs pass signoff's
-   30-minute limit, and a restart emptied the folders of five finished ones. What
-   did run on the final circuit: the memory bench at six crossings, 0.142 % at ff,
-   70 C, 1.62 V to 0.185 % at ss, 0 C with fast passives (as at the locked
-   corners), the TIA and loops rows of ``signoff/crossed.toml`` (met), and the
-   loops bench at ff, 0 C, 1.98 V, sf, 1.98 V and ff, 70 C with slow passives (53.4,
-   47.1 and 49.0 deg). The rerun is listed.
+   A first rerun of ``make crossed`` on the final circuit, with three workers beside
+   the whole sign-off run, let three memory runs pass signoff's 30-minute limit, and
+   a restart emptied the folders of five finished ones. ``scripts/crossed.py`` now
+   records each run's exit and time and takes finished runs with ``--reuse``. The
+   rerun with six workers then completed all 53 runs (one memory run reused from
+   the first attempt, on the same circuits): every block works at every crossing,
+   and only the memory readback misses, from 0.142 % at ff, 70 C, 1.62 V to 0.243 %
+   at fs, 1.62 V (``doc/corners.rst``).
 
 Wake-up after the ripple repair
    The woken run at ss_cold stored 0.219 nA away from the awake run in the

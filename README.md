@@ -92,7 +92,7 @@ minutes, and the row is listed.
 | Mismatch, 30 fixed-seed samples of phase 30 at tt | `make mismatch` | worst 8.27 deg, 30 of 30 within 10 deg (`doc/mismatch_run.rst`) |
 | Dark, every corner | `make dark` | missed: I and Q codes -2 and 1 at tt, -1 and 1 at ss_cold, -3 and 3 at ff_hot (`doc/dark_run.rst`) |
 | Converter, every corner | `make converter` | missed in 16 of 18 conversions: codes 2 to 4 % larger than the ideal code of the comparator input, up to 2.2 LSB (`doc/converter_run.rst`) |
-| Crossed corners | `make crossed` | see `doc/corners.rst` |
+| Crossed corners, ten crossings | `make crossed` | every block works; the TIA, loop, powerdown and comparator figures meet their limits, and the memory readback misses at every crossing, 0.14 to 0.24 % (`doc/corners.rst`) |
 
 ## Use
 
