@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Runs the converter bench at every corner and writes doc/converter_run.rst."""
 
-import argparse
 import sys
 
 import recorded
@@ -17,10 +16,7 @@ def rows(out, corner, case):
     """Table rows of one run, one a channel; a failed run gives one row that says why."""
     run = recorded.folder(out, "converter", f"{corner} case={float(case)}")
     try:
-        broken = recorded.trouble(run)
-        if broken:
-            raise recorded.RunError(broken)
-        values = recorded.figures(run / "post.log", NAMES)
+        values = recorded.results(run, NAMES)
     except recorded.RunError as error:
         return [[corner, str(case), "both", *["none"] * 7, f"failed: {error}"]], 1, 0
     found, missed = [], 0
@@ -44,18 +40,9 @@ def rows(out, corner, case):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/converter")
-    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--document", default=DOCUMENT)
-    arguments = parser.parse_args()
+    arguments = recorded.arguments(__doc__, "build/converter", DOCUMENT, corners=True)
     try:
-        known = recorded.corners()
-        chosen = arguments.corners.split(",")
-        unknown = [corner for corner in chosen if corner not in known]
-        if unknown:
-            raise recorded.RunError(f"no corner {', '.join(unknown)} in {recorded.LIMITS.name}")
+        chosen = recorded.checked(arguments.corners)
         revision = recorded.commit(arguments.document)
         command, _ = recorded.simulate(["converter", "--corner", arguments.corners, "--samples", "0",
                                         "--at", "case=" + ",".join(map(str, CASES)), "-j", str(arguments.jobs)], arguments.out)

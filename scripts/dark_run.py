@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Runs the phase bench in the dark (light stepped at EMIT, no modulation) at every corner and writes doc/dark_run.rst."""
 
-import argparse
 import sys
 
 import recorded
@@ -32,18 +31,10 @@ def result(out, corner, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/dark")
-    parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--document", default=DOCUMENT)
-    arguments = parser.parse_args()
+    arguments = recorded.arguments(__doc__, "build/dark", DOCUMENT, corners=True)
     try:
         known = recorded.corners()
-        chosen = arguments.corners.split(",")
-        unknown = [corner for corner in chosen if corner not in known]
-        if unknown:
-            raise recorded.RunError(f"no corner {', '.join(unknown)} in {recorded.LIMITS.name}")
+        chosen = recorded.checked(arguments.corners)
         revision = recorded.commit(arguments.document)
         command, _ = recorded.simulate(["phase", "--corner", arguments.corners, "--samples", "0",
                                         *(word for name, value in CONDITIONS.items() for word in ("--at", f"{name}={value:g}")),

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Runs the phase bench at phase 30 and typical with fixed-seed mismatch samples and writes doc/mismatch_run.rst."""
 
-import argparse
 import sys
 
 import recorded
@@ -18,10 +17,7 @@ def sample(out, seed):
     """The table row of one sample and its error, or None where the run failed."""
     run = recorded.folder(out, "phase", f"{CORNER} phase={float(PHASE)} sample {seed}")
     try:
-        broken = recorded.trouble(run)
-        if broken:
-            raise recorded.RunError(broken)
-        values = recorded.figures(run / "post.log", NAMES)
+        values = recorded.results(run, NAMES)
     except recorded.RunError as error:
         return [str(seed), "none", "none", "none", "none", f"failed: {error}"], None
     error = values["error_deg"]
@@ -30,12 +26,7 @@ def sample(out, seed):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="build/mismatch")
-    parser.add_argument("--samples", type=int, default=30)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--document", default=DOCUMENT)
-    arguments = parser.parse_args()
+    arguments = recorded.arguments(__doc__, "build/mismatch", DOCUMENT, samples=30)
     try:
         if arguments.samples < 2:
             raise recorded.RunError("signoff sim draws 2 samples or more")

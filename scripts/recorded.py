@@ -1,5 +1,6 @@
 """Common parts of the recorded runs: the signoff command, its run folders and the result document."""
 
+import argparse
 import pathlib
 import re
 import shlex
@@ -90,6 +91,37 @@ def figures(path, names):
         reason = f": {said[-1].strip()}" if said else ""
         raise RunError(f"{shown(path)} has no {', '.join(missing)}{reason}")
     return found
+
+
+def arguments(description, out, document, corners=False, samples=None):
+    """The options every recorded run takes."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--out", default=out)
+    if corners:
+        parser.add_argument("--corners", default="tt,ss_cold,ff_hot")
+    if samples:
+        parser.add_argument("--samples", type=int, default=samples)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--document", default=document)
+    return parser.parse_args()
+
+
+def checked(listed):
+    """The corners of a comma-separated list, each of which the locked limits must hold."""
+    known = corners()
+    chosen = listed.split(",")
+    unknown = [corner for corner in chosen if corner not in known]
+    if unknown:
+        raise RunError(f"no corner {', '.join(unknown)} in {LIMITS.name}")
+    return chosen
+
+
+def results(run, names):
+    """The figures that the post of an unbroken run printed, every one of names among them."""
+    broken = trouble(run)
+    if broken:
+        raise RunError(broken)
+    return figures(run / "post.log", names)
 
 
 def table(caption, header, rows):
