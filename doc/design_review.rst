@@ -281,8 +281,9 @@ named.
        switches' gates and wells, the low-pass cascode and the amplifier input's
        overlap. Their drivers and wells run from a quiet rail referred to VSS,
        the cascode is 4 um wide and the inputs 1 um.
-     - ``ripple_shift`` at every corner; the memory bench prints the
-       transconductance from VDDA to the stored current, 1.9 to 2.7 nS against
+     - ``ripple_shift`` at every corner: 3.12 deg at ff_hot, 2.36 at tt and 1.65
+       at ss_cold in the whole sign-off run, met. The memory bench prints the
+       transconductance from VDDA to the stored current, 2.0 to 2.9 nS against
        8.9.
    * - 25
      - The crossed corners: the TIA had 53.9 deg at ss, 0 C with fast passives,
@@ -291,15 +292,17 @@ named.
      - degrades
      - The TIA feedback capacitor is 24 fF and the fine loop's degeneration is
        doubled.
-     - ``signoff/crossed.toml`` keeps the four cases as rows; ``make crossed``
-       runs every block's shortest bench at the ten crossings.
+     - ``signoff/crossed.toml`` keeps the four cases as rows, passed in the whole
+       sign-off run; ``make crossed`` runs every block's shortest bench at the ten
+       crossings, where only the memory readback misses (listed).
    * - 26
      - With no light the codes sat at -2 and 1 at tt: the mux left the comparator
        input 4 mV high, about 1 LSB common to I and Q.
      - degrades
      - The mux dummies are as large as the switch, because the mux counts when it
        closes.
-     - ``make converter``, ``make dark``; phase rows.
+     - ``make converter``: -0.45 mV left at ff_hot case 3. ``make dark`` still
+       misses by 1 to 3 LSB (listed). Phase rows, met.
    * - 27
      - With 1 um inputs the sampling amplifier's tail keeps 85 mV against a
        saturation voltage of 97 mV at ss_cold with X at VMID, and its output
