@@ -4,9 +4,15 @@ SIGNOFF ?= signoff
 CONFIG = signoff/kuriq.toml
 RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
 
-.PHONY: all gmid rtl timing test phase noise crossed trim dark converter mismatch signoff check clean
+.PHONY: all layout gmid rtl timing test phase noise crossed trim dark converter mismatch signoff check clean
 
-all: rtl timing
+all: rtl timing layout
+
+# the drawn core, from its script
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py circuits/core.sp circuits/mixer.sp circuits/lowpass.sp circuits/replica.sp circuits/memory.sp circuits/integrator.sp
+	$(PYTHON) layout/core.py --out $@
 
 gmid:
 	$(PYTHON) scripts/gmid.py --out build/gmid
@@ -30,7 +36,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # four phases at typical: I, Q, phase and error of each (the 5 uA background row's runs come along)
-phase: rtl timing
+phase: rtl timing layout
 	$(SIGNOFF) sim $(CONFIG) phase --corner tt --samples 0 --at phase=30,120,210,300 --out build/phase
 
 # front-end noise estimate from .noise, sampled and integrated as the memory does
@@ -38,35 +44,37 @@ noise:
 	$(SIGNOFF) sim $(CONFIG) noise_frontend --corner tt,ss_cold,ff_hot --out build/noise
 
 # each block's shortest bench at the crossed corners, WORKERS runs at a time, into doc/corners.rst
-crossed: rtl timing
+crossed: rtl timing layout
 	$(PYTHON) scripts/crossed.py --signoff $(SIGNOFF) --out build/crossed --workers $(WORKERS)
 
-trim: rtl timing
+trim: rtl timing layout
 	$(PYTHON) scripts/trim.py --out build/trim
 
 # recorded runs, each writing its table under doc/
-dark: rtl timing
+dark: rtl timing layout
 	$(PYTHON) scripts/dark_run.py --out build/dark --jobs $(WORKERS)
 
-converter: rtl timing
+converter: rtl timing layout
 	$(PYTHON) scripts/converter_run.py --out build/converter --jobs $(WORKERS)
 
-mismatch: rtl timing
+mismatch: rtl timing layout
 	$(PYTHON) scripts/mismatch_run.py --out build/mismatch --jobs $(WORKERS)
 
-signoff: rtl timing
+signoff: rtl timing layout
 	$(SIGNOFF) run $(CONFIG)
 
 clean:
 	rm -rf build
 
 # the test command: measurement-code tests, then the whole sign-off of each configuration
-check: rtl timing
+check: rtl timing layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
 	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
 	$(SIGNOFF) run signoff/crossed.toml | tee build/signoff_crossed.log
+	$(SIGNOFF) run signoff/core.toml | tee build/signoff_core.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
 	@tail -n 1 build/signoff_crossed.log | grep -Eq "^SIGNOFF (PASS|OPEN)"
+	@tail -n 1 build/signoff_core.log | grep -Eq "^SIGNOFF (PASS|OPEN)"

@@ -27,8 +27,8 @@ xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1
 vforce force 0 pwl(0 0 {force_close} 0 {force_close + 0.1n} 1 {force_open} 1 {force_open + 0.1n} 0)
 vlevel_i source_i 0 {vmid + level_i}
 vlevel_q source_q 0 {vmid + level_q}
-bforce_i xchannel.xdut.xcore.xinti.top source_i i = 0.01 * v(force) * (v(xchannel.xdut.xcore.xinti.top) - v(source_i))
-bforce_q xchannel.xdut.xcore.xintq.top source_q i = 0.01 * v(force) * (v(xchannel.xdut.xcore.xintq.top) - v(source_q))
+bforce_i xchannel.xdut.xcore.xinti_top source_i i = 0.01 * v(force) * (v(xchannel.xdut.xcore.xinti_top) - v(source_i))
+bforce_q xchannel.xdut.xcore.xintq_top source_q i = 0.01 * v(force) * (v(xchannel.xdut.xcore.xintq_top) - v(source_q))
 
 .options klu trtol=0.25
 .tran 1n {t_done_short + 30 * conversion_period} 0 1n
@@ -40,11 +40,11 @@ bforce_q xchannel.xdut.xcore.xintq.top source_q i = 0.01 * v(force) * (v(xchanne
 * Cint plate and comparator input 1 ns before each mux closes, and the input 1 ns before each ramp step
 .param before_mux_i={t_ramp_i_step_short - conversion_period - 1n}
 .param before_mux_q={t_ramp_q_step_short - conversion_period - 1n}
-.meas tran i_plate find v(xchannel.xdut.xcore.xinti.top) at={before_mux_i}
+.meas tran i_plate find v(xchannel.xdut.xcore.xinti_top) at={before_mux_i}
 .meas tran i_precharge find v(xchannel.xdut.cmpin) at={before_mux_i}
 .meas tran i_ramp_idle find v(ramp) at={before_mux_i}
 .meas tran i_input find v(xchannel.xdut.cmpin) at={t_ramp_i_step_short - 1n}
-.meas tran q_plate find v(xchannel.xdut.xcore.xintq.top) at={before_mux_q}
+.meas tran q_plate find v(xchannel.xdut.xcore.xintq_top) at={before_mux_q}
 .meas tran q_precharge find v(xchannel.xdut.cmpin) at={before_mux_q}
 .meas tran q_ramp_idle find v(ramp) at={before_mux_q}
 .meas tran q_input find v(xchannel.xdut.cmpin) at={t_ramp_q_step_short - 1n}
@@ -56,7 +56,7 @@ bforce_q xchannel.xdut.xcore.xintq.top source_q i = 0.01 * v(force) * (v(xchanne
 .meas tran q_input_mv param='1e3 * (q_input - vmid)'
 
 .save v(done) v(emit) v(ramp) v(i6) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0)
-+ v(xchannel.xdut.xcore.xinti.top) v(xchannel.xdut.xcore.xintq.top) v(xchannel.xdut.cmpin)
++ v(xchannel.xdut.xcore.xinti_top) v(xchannel.xdut.xcore.xintq_top) v(xchannel.xdut.cmpin)
 
 .control
 run

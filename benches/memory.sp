@@ -1,6 +1,7 @@
 KURIQ memory: three written currents read back at VMID and VMID +/- 256 mV, and the stored 20 MHz residue
 .include ../circuits/bias.sp
 .include ../circuits/core.sp
+.include ../circuits/wires.sp
 .include timing.inc
 
 * A first wake of 200 cycles, as in the sequence, then five blocks, each one short wake, the four
@@ -171,18 +172,17 @@ vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 * write ranges in block 0, at the close of the last fine sample of each channel
 * M2 must stay well above zero and its cascode saturated, M3 within its amplifier's range
 .param w_close={t0 + fine2_end*cycle} w_span={5*cycle}
-.meas tran m1_i avg @m.xcore.xmemi.xm1a.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
-.meas tran m2_i avg @m.xcore.xmemi.xm2.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
-.meas tran m3_i avg @m.xcore.xmemi.xm3.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
-.meas tran m2_q avg @m.xcore.xmemq.xm2.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
-.meas tran m3_q avg @m.xcore.xmemq.xm3.msky130_fd_pr__nfet_01v8[id] from={w_close - w_span} to={w_close}
-.meas tran m1_na param='4e9*m1_i'
-.meas tran m2_na param='1e9*m2_i'
-.meas tran m2_na param='1e9*m2_q'
-.meas tran m3_na param='1e9*m3_i'
-.meas tran m3_na param='1e9*m3_q'
+* M2 and M3 currents from their degeneration nodes, at the resistors' nominal 314 and 371 kohm
+.meas tran m2_i avg v(xcore.xmemi.s2) from={w_close - w_span} to={w_close}
+.meas tran m3_i avg v(xcore.xmemi.s3) from={w_close - w_span} to={w_close}
+.meas tran m2_q avg v(xcore.xmemq.s2) from={w_close - w_span} to={w_close}
+.meas tran m3_q avg v(xcore.xmemq.s3) from={w_close - w_span} to={w_close}
+.meas tran m2_na param='1e9*m2_i/314e3'
+.meas tran m2_na param='1e9*m2_q/314e3'
+.meas tran m3_na param='1e9*m3_i/371e3'
+.meas tran m3_na param='1e9*m3_q/371e3'
 * M3 rests at about 33 nA with the amplifier balanced and spans 0 to about 90 nA
-.meas tran m3_low_left_na param='1e9*min(m3_i, m3_q)'
+.meas tran m3_low_left_na param='1e9*min(m3_i, m3_q)/371e3'
 
 * headroom of the coarse write: X over the cascode source, and the cascode source over M2's source
 .param c_close={t0 + coarse2_end*cycle}
@@ -202,9 +202,7 @@ vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 .meas tran x_ceiling_v param='pd_v - 0.15'
 
 .save i(vread) v(xcore.xi) v(xcore.xmemi.m2) v(xcore.xmemi.s2) v(xcore.xlpi.n3) v(xcore.xlpi.ps) v(xcore.xlpi.pd)
-+ @m.xcore.xmemi.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmemi.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xmemi.xm3.msky130_fd_pr__nfet_01v8[id] @m.xcore.xmemq.xm2.msky130_fd_pr__nfet_01v8[id]
-+ @m.xcore.xmemq.xm3.msky130_fd_pr__nfet_01v8[id]
++ v(xcore.xmemi.s3) v(xcore.xmemq.s2) v(xcore.xmemq.s3)
 
 .control
 set num_threads=1

@@ -28,12 +28,6 @@ xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1
 .meas tran vgb_start find v(xchannel.xdut.vgb) at={t_ready_short}
 .meas tran vgb_end find v(xchannel.xdut.vgb) at={t_emit_rise_short}
 .meas tran vgb_drift_mv param='1e3 * (vgb_end - vgb_start)'
-.meas tran lowpass_i_start avg @m.xchannel.xdut.xcore.xlpi.xcas.msky130_fd_pr__pfet_01v8[id] from={t_ready_short} to={t_ready_short + window}
-.meas tran lowpass_i_end avg @m.xchannel.xdut.xcore.xlpi.xcas.msky130_fd_pr__pfet_01v8[id] from={t_emit_rise_short - window} to={t_emit_rise_short}
-.meas tran lowpass_i_drift_na param='1e9 * (lowpass_i_end - lowpass_i_start)'
-.meas tran lowpass_q_start avg @m.xchannel.xdut.xcore.xlpq.xcas.msky130_fd_pr__pfet_01v8[id] from={t_ready_short} to={t_ready_short + window}
-.meas tran lowpass_q_end avg @m.xchannel.xdut.xcore.xlpq.xcas.msky130_fd_pr__pfet_01v8[id] from={t_emit_rise_short - window} to={t_emit_rise_short}
-.meas tran lowpass_q_drift_na param='1e9 * (lowpass_q_end - lowpass_q_start)'
 
 * integrator nodes during the integration, against VMID
 .meas tran xi_max max v(xchannel.xdut.xcore.xi) from={t_cint_open_short} to={t_emit_fall_short}
@@ -44,7 +38,6 @@ xchannel vdda vddd clkc pd emit done ramp i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q1
 
 .save v(done) v(emit) v(ramp) v(i6) v(i5) v(i4) v(i3) v(i2) v(i1) v(i0) v(q6) v(q5) v(q4) v(q3) v(q2) v(q1) v(q0) i(vdda)
 + v(xchannel.xdut.vgb) v(xchannel.xdut.xcore.xi) v(xchannel.xdut.xcore.xq)
-+ @m.xchannel.xdut.xcore.xlpi.xcas.msky130_fd_pr__pfet_01v8[id] @m.xchannel.xdut.xcore.xlpq.xcas.msky130_fd_pr__pfet_01v8[id]
 
 .control
 run

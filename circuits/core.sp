@@ -1,6 +1,5 @@
 * mixers, low-pass filters, current memories and integrators of both channels
 
-.include wires.sp
 .include mixer.sp
 .include lowpass.sp
 .include replica.sp
@@ -38,5 +37,4 @@ xlpq VDDA VSS dq xq NB PBC lowpass
 xmemq VDDA VSS vddq xq xq RAMP gm1 g2q g3q NB NBC PB PRESET COARSE FINE memory
 xintq VDDA VSS vddq xq RAMP CMPIN JOIN CINT XHOLD MUXQ integrator
 
-xwires VSS VSIG CLK1 CLK2 RAMP CMPIN di dq xi xq g2i g3i g2q g3q dr xr gm1 core_wires
 .ends core

@@ -25,7 +25,9 @@ xmp2 mux_t mux_b VDDQ VDDQ sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.24 as=0.24 
 * integrating capacitor
 * 67 fF, sized with the comparator's input: the mux passes 0.70 to 0.76 of the plate
 * voltage to it, and the amplitude spans 31 to 54 LSB over the corners
-xcint top VSS sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+* two halves, drawn in common centroid with the other channel's
+xcinta top VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=5.6
+xcintb top VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=5.6
 
 * join, dummies on both sides
 xwjn X join_t top VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1

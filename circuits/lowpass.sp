@@ -5,7 +5,9 @@
 * mixer load, referred to VDDA
 * 1.3 Mohm with 45 fF and the mixer drain: first pole at 1.8 MHz
 xr1 VDDA IN VDDA sky130_fd_pr__res_xhigh_po_0p35 l=176
-xc1 IN VDDA sky130_fd_pr__cap_mim_m3_1 w=4.6 l=4.6
+* drawn as two halves in common centroid with the other channel's
+xc1a IN VDDA sky130_fd_pr__cap_mim_m3_1 w=2.3 l=4.6
+xc1b IN VDDA sky130_fd_pr__cap_mim_m3_1 w=2.3 l=4.6
 
 * first buffered section
 * gm/ID 24 at 26 nA/um, L=1
@@ -16,7 +18,8 @@ xf1 VDDA IN f1 f1 sky130_fd_pr__nfet_01v8 W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=8
 xs1 f1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 xr2 f1 n2 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=125
 * pole at 1.8 MHz
-xc2 n2 VDDA sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xc2a n2 VDDA sky130_fd_pr__cap_mim_m3_1 w=3.25 l=6.5
+xc2b n2 VDDA sky130_fd_pr__cap_mim_m3_1 w=3.25 l=6.5
 
 * second buffered section
 * gm/ID 24, L=1, body on source over the deep n-well
@@ -25,7 +28,8 @@ xf2 VDDA n2 f2 f2 sky130_fd_pr__nfet_01v8 W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.
 xs2 f2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 xr3 f2 n3 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=125
 * with the output gate: pole at 1.8 MHz
-xc3 n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xc3a n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=4
+xc3b n3 VDDA sky130_fd_pr__cap_mim_m3_1 w=2 l=4
 
 * voltage back to current
 * The output device is wide so that it stays in weak inversion: its 1/gm is then a

@@ -1,29 +1,30 @@
-* estimated wire loads for the schematic, dropped once the core is extracted
+* wire loads: estimated for the undrawn blocks, and taken from the extraction for the drawn core
 
-* nets inside the core
+* nets inside the core, for the loops bench's schematic pieces: each net's whole wiring
+* capacitance in the drawn core (signoff extract signoff/core.toml core), taken to VSS
 .subckt core_wires VSS VSIG CLK1 CLK2 RAMP CMPIN DI DQ XI XQ G2I G3I G2Q G3Q DR XR GM1
-cvsig VSIG VSS 6f
-cclk1 CLK1 VSS 4f
-cclk2 CLK2 VSS 4f
-cramp RAMP VSS 8f
-ccmpin CMPIN VSS 4f
-cdi DI VSS 3f
-cdq DQ VSS 3f
-cxi XI VSS 4f
-cxq XQ VSS 4f
-cg2i G2I VSS 1f
-cg3i G3I VSS 1f
-cg2q G2Q VSS 1f
-cg3q G3Q VSS 1f
-cdr DR VSS 3f
-cxr XR VSS 4f
-cgm1 GM1 VSS 4f
+cvsig VSIG VSS 16f
+cclk1 CLK1 VSS 16f
+cclk2 CLK2 VSS 9f
+cramp RAMP VSS 41f
+ccmpin CMPIN VSS 12f
+cdi DI VSS 70f
+cdq DQ VSS 72f
+cxi XI VSS 76f
+cxq XQ VSS 81f
+cg2i G2I VSS 72f
+cg3i G3I VSS 76f
+cg2q G2Q VSS 78f
+cg3q G3Q VSS 78f
+cdr DR VSS 61f
+cxr XR VSS 83f
+cgm1 GM1 VSS 107f
 .ends core_wires
 
 * nets between the blocks of the channel
 .subckt top_wires VSIG CMPIN RAMP VGB VSS
-cvsig VSIG VSS 20f
-ccmpin CMPIN VSS 10f
-cramp RAMP VSS 30f
+cvsig VSIG VSS 16f
+ccmpin CMPIN VSS 12f
+cramp RAMP VSS 41f
 cvgb VGB VSS 10f
 .ends top_wires

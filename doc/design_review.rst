@@ -199,10 +199,12 @@ named.
      - The operating point takes each clock at 0.4 V less UT ln I0(b), the
        amplitude rises over two periods, the sequencer's reset-high outputs are
        high at the operating point, and the bench wake is 100 cycles.
-     - ``phase`` prints ``vgb_drift_mv`` and ``lowpass_i_drift_na``,
-       ``lowpass_q_drift_na`` over the sample step at every corner: under 2 uV
-       and 26 nA at tt (``make trim``), which the second coarse and fine pair
-       absorbs.
+     - ``phase`` prints ``vgb_drift_mv`` over the sample step at every corner:
+       under 2 uV at tt (``make trim``). The low-pass drift, 26 nA at tt on the
+       schematic, which the second coarse and fine pair absorbs, was printed too
+       until the core was drawn. Signoff renames the nets inside a drawn cell only
+       for an instance in the deck itself, and the phase deck reaches the core
+       through the channel top, so that probe was dropped.
    * - 15
      - A code at a rail passed as a figure, so the background row was met with
        Q = 63 in both runs.

@@ -334,6 +334,67 @@ Charge sharing with the comparator input
    40 fF. The amplitude at typical was 26 LSB against 40. Cint is to be resized
    with the comparator's real input.
 
+Drawn core
+----------
+
+Contacts at the ends of long strips
+   The first DRC of the drawn core found 1,249 metal 1 and 1,105 local
+   interconnect enclosure errors. The contact count of a strip was rounded so
+   that its end contacts sat 0.065 um from the strip's ends. The counts now leave
+   0.08 um of local interconnect and 0.06 um of metal 1 beyond the last contact.
+
+Metal 3 minimum area
+   A track with a single pin beside its own spine was 0.14 um2, under the 0.24 um2
+   minimum. Tracks are now at least 0.8 um long.
+
+X and the integrator plate loaded by the first routing
+   The first routing ran every track to spines at the right-hand edge, past every
+   row. Its extraction put 406 fF on XI, 259 fF on the integrator plate (67 fF of
+   it to the mux's gate line) and 91 fF between DI and DQ, in 5,267 capacitors.
+   The rows are now centred on one axis, each spine lies near its pins, a signal's
+   track and spine keep clear of other lines, signals take the lowest tracks so
+   that a switch's two risers stay short, and I and Q nets take mirror columns.
+   The rows that touch X are kept together, with the switch drivers outside them.
+   X then carries 76 to 81 fF and the plate 34 to 39 fF (``signoff extract
+   signoff/core.toml core``).
+
+XI shorted to XQ
+   With twins sharing one track, LVS merged XI and XQ, because a twin whose pins
+   lay on both sides of the axis took a spine across it. Twins now share a track
+   only where their pins lie apart on either side, and take mirror spines.
+
+Sixteen fingers rising one by one
+   Each finger of the sampling amplifier's output load rose on its own metal 2
+   riser, which put 30 fF between its output and its resistor node. The fingers of
+   a device are now joined on metal 1, sources below and drains above.
+
+Probes inside the drawn core
+   Signoff renames a probe inside a drawn cell (x1.n to x1_n) only for an instance
+   in the deck itself. The phase deck reaches the core through the channel top, so
+   its low-pass probes found no vector on the extracted core and voided the run.
+   They were dropped. The memory bench lost the top-level wire loads with the
+   core's include of ``wires.sp`` and now includes it itself.
+
+False operating point in a resistor chain
+   The memory bench on the extracted core stopped at the operating point with
+   ``-inf out of range for abs`` in the kit's poly resistor model, at the node
+   between the two segments of the output load resistor. The 1.41 um resistors
+   are now single segments, with their two pins to either side of the strip.
+
+Memory loops too slow for the drawn X
+   On the extracted core the memory wrote 26 nA (I) and 36 nA (Q) off its target,
+   4.4 to 7.0 % of the stored current (``signoff sim signoff/kuriq.toml memory
+   --corner tt``), and the phase error at tt was 60 deg at phase 30 and 166 deg at
+   phase 120. At the end of the second fine sample X sat 40 to 73 mV under RAMP
+   where the schematic held it within 4 mV. The schematic had been sized with 4 fF
+   of wire on X, and the drawn X carries about 80 fF, which moved the coarse
+   loop's crossover from 1.38 to 0.55 MHz and the fine loop's from 2.04 to 0.39
+   MHz (the loops bench with the extracted wire loads), so neither sample settled
+   in its 40 or 60 cycles. The fine loop's degeneration went from 90 to 35 kohm,
+   its output load from sixteen units to eight, and the coarse degeneration from
+   0.31 to 0.11 Mohm. With 120 fF on X the loops then cross over at 0.77 to 0.85
+   MHz (coarse) and 0.90 to 1.09 MHz (fine), with at least 53.6 deg of margin.
+
 Missed limits
 -------------
 

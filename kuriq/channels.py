@@ -153,15 +153,33 @@ def ripple(applied, offset):
     print(f"shift_deg = {abs(measure.worst(shifts)):.3f}")
 
 
+def cint_gate(netlist, channel):
+    """The instance paths of one integrator's CINT gate, in the schematic or the extracted core."""
+    text = pathlib.Path(netlist).read_text().lower()
+    if f"xint{channel} " in text:
+        return [f"xint{channel}.xwrn", f"xint{channel}.xwrp"], f"xint{channel}.top"
+    # the extracted core is flat, with the schematic's net names joined by underscores
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0].startswith("x") and words[5].endswith(("nfet_01v8", "pfet_01v8")):
+            drain, gate, source = words[1:4]
+            if {drain, source} == {f"xint{channel}_top", "ramp"} and gate in (f"xint{channel}_cint_t", f"xint{channel}_cint_b"):
+                found.append((words[5], words[0]))
+    if sorted(model for model, _ in found) != ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]:
+        raise SystemExit(f"the CINT gate of channel {channel} is not found in {netlist}")
+    return [name for _, name in sorted(found)], f"xint{channel}_top"
+
+
 def held(channel):
     """Vectors to save and control lines that measure the current from RAMP into one integrator in the settle step."""
-    # the CINT gate, with device names as in the schematic
-    instance = f"xchannel.xdut.xcore.xint{channel}"
-    currents = [f"@m.{instance}.xwrn.msky130_fd_pr__nfet_01v8[id]", f"@m.{instance}.xwrp.msky130_fd_pr__pfet_01v8[id]"]
-    saved = [f"v({instance}.top)", *currents]
+    gates, top = cint_gate(environment("SIGNOFF_NETLIST"), channel)
+    core = "xchannel.xdut.xcore"
+    currents = [f"@m.{core}.{gates[0]}.msky130_fd_pr__nfet_01v8[id]", f"@m.{core}.{gates[1]}.msky130_fd_pr__pfet_01v8[id]"]
+    saved = [f"v({core}.{top})", *currents]
     # the kit's [id] is the channel current in whichever direction it flows, so the sign is taken from the
     # voltage across the gate
-    measures = [f"let held_{channel}_current = (2 * (v(ramp) gt v({instance}.top)) - 1) * ({currents[0]} + {currents[1]})",
+    measures = [f"let held_{channel}_current = (2 * (v(ramp) gt v({core}.{top})) - 1) * ({currents[0]} + {currents[1]})",
                 f"meas tran held_{channel} avg held_{channel}_current from=$&settle_start to=$&settle_stop"]
     return saved, measures
 

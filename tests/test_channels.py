@@ -45,3 +45,36 @@ def test_every_broken_run_is_reported(bench):
 def test_missing_sequencer_build_fails(bench):
     with pytest.raises(channels.BenchError, match="make rtl"):
         channels.simulate({"clean": (GOOD.format(title="clean"), "absent.vvp")})
+
+
+# CINT gate lookup
+
+EXTRACTED = """.subckt core VDDA VSS RAMP CINT
+X7 xq xintq_xhold_t RAMP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X11 xintq_top xintq_cint_t RAMP VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X12 RAMP xintq_cint_b xintq_top vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X40 xinti_top xinti_cint_b RAMP vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+X41 RAMP xinti_cint_t xinti_top VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
+X42 xinti_top xinti_cint_b xinti_top VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends core
+"""
+
+
+def test_cint_gate_found_in_extracted_core(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED)
+    assert channels.cint_gate(netlist, "i") == (["x41", "x40"], "xinti_top")
+    assert channels.cint_gate(netlist, "q") == (["x11", "x12"], "xintq_top")
+
+
+def test_cint_gate_found_in_schematic(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt core VDDA VSS\nxinti VDDA VSS vddq xi RAMP CMPIN JOIN CINT XHOLD MUXI integrator\n.ends core\n")
+    assert channels.cint_gate(netlist, "i") == (["xinti.xwrn", "xinti.xwrp"], "xinti.top")
+
+
+def test_cint_gate_missing_half_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(EXTRACTED.replace("X12 RAMP xintq_cint_b", "X12 RAMP xintq_join_b"))
+    with pytest.raises(SystemExit):
+        channels.cint_gate(netlist, "q")

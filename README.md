@@ -85,6 +85,34 @@ each missed limit's attempts. One whole-channel phase sequence took 230 s of CPU
 time at tt on an idle machine before the ripple repair, above its budget of 3 CPU
 minutes, and the row is listed.
 
+## Layout
+
+The core (the mixers, low-pass filters, current memories and integrators of both
+channels, with the replica chain that sets M1, and the quiet rail) is drawn by
+`layout/core.py`, a gdstk script that reads every device and size from
+`circuits/core.sp` and writes `build/layout/core.gds`. Devices sit in rows, each in
+its own guard ring, and I and Q are placed in common centroid: the mixers and the
+replica mixer, the M1 units with the replica's five, M2, M3 and the cascodes of M1,
+M2 and M3, R1 and the follower and degeneration resistors of the low-pass filters,
+and the halves of Cint and of the low-pass capacitors. Every such row has dummies at
+its ends. The low-pass followers sit in p-wells of their own over a deep n-well, as
+their netlist bodies require. Each terminal rises on metal 2 to a metal 3 track in
+the channel above its row, and a net that leaves its row runs on a metal 4 spine
+near its pins. An I net and its Q twin take mirror tracks and spines, so their wiring
+loads match. The ports are labelled on metal 4.
+
+![drawn core](doc/core_layout.png)
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout/core.gds` |
+| `signoff run signoff/core.toml` | Magic and KLayout DRC, netgen LVS against `circuits/core.sp`, extraction with capacitance only, and the memory readback on the extracted core |
+| `signoff extract signoff/core.toml core` | the extracted netlist alone, in `build/extracted/core.spice` |
+| `$PYTHON_EXE layout/plot.py` | the plot above, from the built GDS |
+
+`signoff/kuriq.toml` names the drawn core's layout, so every bench of the channel
+simulates the extracted core with the schematics of the other blocks.
+
 ## Recorded runs
 
 | Run | Command | Result, schematic |
@@ -97,14 +125,15 @@ minutes, and the row is listed.
 ## Use
 
 The project needs the sign-off tool `signoff` on the PATH, with ngspice 45, Icarus
-Verilog, Yosys and the sky130A kit under `$PDK_ROOT`. Only a run whose last line is
+Verilog, Yosys, Magic, netgen, KLayout and the sky130A kit under `$PDK_ROOT`, and the
+Python package gdstk. Only a run whose last line is
 `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failed only on
 the items listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
 | `make phase` | the main job: four phases at typical, printing I, Q, phase and error of each (the 5 uA background runs come along) |
-| `make check` | the tests: measurement-code tests, then the whole sign-off of `signoff/kuriq.toml` and of `signoff/crossed.toml` (the crossed corners kept as rows) |
+| `make check` | the tests: the layout is drawn, then the measurement-code tests run, then the whole sign-off of `signoff/kuriq.toml`, of `signoff/crossed.toml` (the crossed corners kept as rows) and of `signoff/core.toml` (the drawn core) |
 | `make trim` | finds the phase offset at typical and 27 C and writes `kuriq/trim.toml` |
 | `make gmid` | writes the gm/ID tables that the circuits were sized from |
 | `make noise` | front-end noise estimate from `.noise` at three corners |
@@ -126,6 +155,7 @@ The recorded runs take `WORKERS=N` for the number of simulations at once (2 by d
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
 | `kuriq/` | the measurement code and the trim constant |
 | `scripts/` | gm/ID tables, the timing include, the trim search, the recorded runs and the crossed-corner runs |
-| `signoff/` | the locked limits, the configuration, the crossed-corner configuration and the list of open items |
+| `layout/` | the script that draws the core and the one that plots it |
+| `signoff/` | the locked limits, the configurations of the channel, the crossed corners and the drawn core, and the list of open items |
 | `tests/` | tests of the measurement code and their inputs |
 | `doc/` | design review, design failures, the crossed corners and the tables of the recorded runs |
