@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG = signoff/kuriq.toml
 RTL = rtl/kuriq_pkg.sv rtl/kuriq_sequencer.sv rtl/kuriq_cosim.sv
 
-.PHONY: all layout gmid rtl timing test phase noise crossed trim dark converter mismatch signoff check clean
+.PHONY: all layout gmid rtl timing test phase noise crossed trim dark converter mismatch matching signoff check clean
 
 all: rtl timing layout
 
@@ -60,6 +60,16 @@ converter: rtl timing layout
 mismatch: rtl timing layout
 	$(PYTHON) scripts/mismatch_run.py --out build/mismatch --jobs $(WORKERS)
 
+# I and Q gain and offset, the schematic's from fresh runs against the extracted core's from the
+# last whole sign-off (make check), into doc/matching.rst
+EXTRACTED_PHASE ?= build/signoff/kuriq/spec/phase
+matching: rtl timing layout
+	rm -rf build/matching
+	$(SIGNOFF) sim $(CONFIG) phase --schematic --corner tt --samples 4 --at phase=30,120,210,300 -j $(WORKERS) --out build/matching/samples
+	$(PYTHON) scripts/matching.py --schematic build/matching/samples/spec/phase --extracted $(EXTRACTED_PHASE) \
+		--schematic-run "make matching on commit $$(git rev-parse --short HEAD), schematic" \
+		--extracted-run "the whole sign-off in $(EXTRACTED_PHASE), extracted core"
+
 signoff: rtl timing layout
 	$(SIGNOFF) run $(CONFIG)
 
@@ -70,9 +80,11 @@ clean:
 check: rtl timing layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build
-	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log
-	$(SIGNOFF) run signoff/crossed.toml | tee build/signoff_crossed.log
-	$(SIGNOFF) run signoff/core.toml | tee build/signoff_core.log
+	# the drawn core's sign-off runs beside the channel's, because its memory bench is one long run
+	$(SIGNOFF) run signoff/core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG) | tee build/signoff.log; \
+	$(SIGNOFF) run signoff/crossed.toml | tee build/signoff_crossed.log; \
+	wait $$core; cat build/signoff_core.log
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)"

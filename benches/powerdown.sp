@@ -32,7 +32,7 @@ xseq vddd 0 clkc pd cmpout emit ready done i6 i5 i4 i3 i2 i1 i0 q6 q5 q4 q3 q2 q
 xwires vsig cmpin ramp vgb 0 top_wires
 
 .options klu trtol=0.25
-.tran 1n {pd_rise + 6u} 0 1n
+.tran 1n {pd_rise + 12u} 0 1n
 
 .save i(vbias_supply) i(vtia_supply) i(vcore_supply) i(vcomparator_supply) v(pd) v(vdda_bias) emit done
 
@@ -52,10 +52,11 @@ meas tran active_na avg total from=$&start to=$&stop
 let active_ua = active_na/1e3
 print active_ua
 
-* one microsecond windows after PD rises
-let windows = vector(6)
+* one microsecond windows after PD rises, twelve of them, because the drawn core's supply
+* current still falls by 3 nA a microsecond six microseconds after PD rises
+let windows = vector(12)
 let k = 0
-while k < 6
+while k < 12
   let start = pd_edge + k*1u
   let stop = start + 1u
   meas tran window avg total from=$&start to=$&stop
@@ -71,14 +72,14 @@ meas tran comparator_last avg comparator from=$&start to=$&stop
 * current still decaying in the last window reads high: the last two windows must
 * agree within 2 nA, 2 % of the limit. What is left of a falling tail then only
 * lowers the settled current below the figure.
-let change_na = windows[4] - windows[5]
+let change_na = windows[10] - windows[11]
 print change_na
 if abs(change_na) < 2
   let bias_na = bias_last
   let tia_na = tia_last
   let core_na = core_last
   let comparator_na = comparator_last
-  let current_na = windows[5]
+  let current_na = windows[11]
   print bias_na tia_na core_na comparator_na current_na
 else
   echo supply current still changing in the last window

@@ -326,3 +326,27 @@ named.
        devices, the degeneration gates) could take a filter of their own, apart
        from the drivers' switching charge.
      - Listed (``quiet_rail_dip``); ``memory_readback``, ``make dark``.
+   * - 29
+     - The drawn core puts about 80 fF of wiring on X against the 4 fF the
+       schematic was sized with. X's pole then set both memory loops, whose
+       crossovers fell from 1.4 and 2.0 MHz to 0.55 and 0.39 MHz, so neither
+       sample settled, and the integrating capacitance, which X joins, rose by
+       half, which halved the amplitude.
+     - breaks
+     - The fine loop's degeneration is 55 kohm a side, its output load eight
+       units, and the coarse degeneration 0.11 Mohm, which bring the loops back to
+       0.9 to 1.3 MHz with the extracted loads. X's wiring is not yet short
+       enough, and the amplitude is not restored.
+     - ``loops`` with the extracted loads of ``circuits/wires.sp``; the phase,
+       memory and wake-up rows on the extracted core (listed where missed).
+   * - 30
+     - On the extracted core the held gates move with their neighbours: G2 and
+       G3 carry 1 to 6 fF each to X, to their own and the other channel's
+       degeneration nodes and to switch lines, so the stored current follows X
+       during a read (some 20 nA over 256 mV) and the two channels store
+       different offsets.
+     - breaks
+     - Not mended. The held gates need shielded tracks and spines of their own,
+       apart from X and from the other channel.
+     - ``memory`` on the extracted core (``signoff/core.toml`` and the channel's
+       row, listed).

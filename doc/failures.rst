@@ -355,7 +355,7 @@ X and the integrator plate loaded by the first routing
    track and spine keep clear of other lines, signals take the lowest tracks so
    that a switch's two risers stay short, and I and Q nets take mirror columns.
    The rows that touch X are kept together, with the switch drivers outside them.
-   X then carries 76 to 81 fF and the plate 34 to 39 fF (``signoff extract
+   X then carries 76 to 82 fF and the plate 38 to 39 fF (``signoff extract
    signoff/core.toml core``).
 
 XI shorted to XQ
@@ -395,6 +395,13 @@ Memory loops too slow for the drawn X
    0.31 to 0.11 Mohm. With 120 fF on X the loops then cross over at 0.77 to 0.85
    MHz (coarse) and 0.90 to 1.09 MHz (fine), with at least 53.6 deg of margin.
 
+Powerdown current still falling on the extracted core
+   In the whole sign-off the extracted core's supply current with PD high was
+   11.4 nA six microseconds after PD rose, and still fell by 3.5 nA a microsecond,
+   so the bench printed no figure. The bench now waits twelve microseconds, where
+   the current is 5.3 nA and falls by 0.4 nA a microsecond (``signoff sim
+   signoff/kuriq.toml powerdown --corner ff_hot``).
+
 Missed limits
 -------------
 
@@ -425,6 +432,27 @@ Phase error at typical, at most 6 deg (schematic)
       and 8.2 deg, worst 4.0 deg after a trim of 8.64 deg (``make trim``), and
       7.9 deg at ff_hot in the whole sign-off run. Met.
 
+Phase error at typical, at most 6 deg (extracted core)
+   Each attempt is one ``signoff sim signoff/kuriq.toml phase --corner tt`` on the
+   extracted core, with the trim of 8.637 deg taken on the schematic.
+
+   1. First compact routing, X at 115 fF: 59.6 deg at phase 30, with I = 34 and
+      Q = -13 against 37 and 33 on the schematic.
+   2. The rows that touch X kept together, X at 78 to 84 fF: 60.2 deg at phase
+      30 and 166.1 deg at phase 120. X ended the second fine sample 40 to 73 mV
+      under RAMP.
+   3. The memory loops sped up for the drawn X (see "Memory loops too slow for
+      the drawn X"): 18.8 to 80.7 deg over the four phases, with a gain near 20
+      LSB and an offset of -23 LSB in Q. The same circuit on the schematic gives
+      0.2 to 1.3 deg, and on the schematic with the extracted wire loads lumped
+      to VSS 1.2 to 5.5 deg at half the amplitude. What the extracted core adds
+      is the coupling of the held gates to X and to their neighbours (design
+      review, row 30), and X's capacitance halves the amplitude.
+   4. The fine-loop degeneration at 55 kohm for the loop margin with the extracted
+      loads, in the whole sign-off run on commit 406bc00: 69.3, 130.1, 38.0 and
+      13.1 deg at 30, 120, 210 and 300 deg, with gains of 22 and 19.5 LSB and
+      offsets of +8.8 (I) and -29.3 LSB (Q). The row stays open.
+
 Memory readback error, at most 0.1 % (schematic)
    Met at 0.044 % by the first memory, driven without the rest of the channel.
    The rebuilt memory gave 0.078 % at tt, then, with the coarse branch written at
@@ -451,8 +479,20 @@ Memory readback error, at most 0.1 % (schematic)
       while the in-phase channel is read and then steps further onto CMPIN. The
       reads went back to 60 cycles.
 
-   The whole sign-off run on the final circuit gives 0.183 % at ff_hot, 0.177 % at
-   ss_cold and 0.143 % at tt. The row stays open.
+   The whole sign-off run on the schematic, before the core was drawn, gives
+   0.183 % at ff_hot, 0.177 % at ss_cold and 0.143 % at tt. The row stays open.
+
+Memory readback error, at most 0.1 % (extracted core)
+   1. First compact routing, X at 115 fF: 4.4 to 7.0 % at tt, with I and Q
+      reading 26 and 36 nA off at VMID (``signoff sim signoff/kuriq.toml memory
+      --corner tt``; ngspice also reported a false operating point in a resistor
+      chain, since mended).
+   2. The memory loops sped up, with 35 kohm of fine-loop degeneration: 6.48 % at
+      tt. I read back within 0.4 nA at VMID, Q 31 nA off, and both followed X
+      by 8 to 22 nA over 256 mV.
+   3. The fine-loop degeneration at 55 kohm for the loop margin with the extracted
+      loads, in the whole sign-off run: 6.88 % at ss_cold, 6.23 % at tt and 6.03 %
+      at ff_hot, with Q reading 28 to 43 nA off at VMID.
 
 Phase shift under supply ripple, at most 4 deg (schematic)
    13.0 deg at ff_hot, 8.3 deg at tt and 5.5 deg at ss_cold in the whole

@@ -1,12 +1,6 @@
-"""Draw the channel core: devices in guard-ringed rows, I and Q in common centroid.
-
-Every device of circuits/core.sp is drawn at its netlist size. Each terminal rises on
-metal 2 to its net's metal 3 track in the channel above its row, and nets that leave a
-row run on metal 4 spines at the right-hand side, where the ports are labelled.
-"""
+"""Draws the channel core, every device at its size in circuits/core.sp, into build/layout/core.gds."""
 
 import argparse
-import re
 from pathlib import Path
 
 import gdstk
@@ -638,7 +632,8 @@ def build(devices):
         draw.box("met4", spine_x - 0.17, low - 0.2, spine_x + 0.17, high + 0.2)
         if net in PORTS:
             draw.box("met4pin", spine_x - 0.17, high - 0.4, spine_x + 0.17, high + 0.2)
-            cell.add(gdstk.Label(net, (snap(spine_x), snap(high - 0.1)), layer=71, texttype=5))
+            layer, texttype = LAYERS["met4label"]
+            cell.add(gdstk.Label(net, (snap(spine_x), snap(high - 0.1)), layer=layer, texttype=texttype))
     return library
 
 

@@ -13,7 +13,8 @@ import recorded
 DOCUMENT = "doc/matching.rst"
 PHASES = (30, 120, 210, 300)
 NAMES = ("i_code", "q_code")
-RUN = re.compile(r"tt_phase_(\d+)(?:_sample_(\d+))?")
+# a whole sign-off names a run tt_phase_30, signoff sim tt_phase_30.0
+RUN = re.compile(r"tt_phase_(\d+)(?:\.0)?(?:_sample_(\d+))?")
 
 
 class Figures(NamedTuple):
@@ -37,10 +38,18 @@ def code(text, name, log):
     return int(value)
 
 
+class FailedRun(recorded.RunError):
+    """A run whose simulation stopped with an ngspice error, so it gave no codes."""
+
+
 def codes(run):
     """(I, Q) codes of one run folder."""
     log = run / "post.log"
     if not log.is_file():
+        simulated = run / "run.log"
+        stopped = re.search(r"(?m)^Error: .*$", simulated.read_text(errors="replace")) if simulated.is_file() else None
+        if stopped:
+            raise FailedRun(f"{recorded.shown(run)} stopped in ngspice ({stopped[0]})")
         raise recorded.RunError(f"no post.log in {recorded.shown(run)}")
     text = log.read_text(errors="replace")
     return tuple(code(text, name, log) for name in NAMES)
@@ -50,9 +59,11 @@ def phase_set(folder, sample=None):
     """{phase: (I, Q)} of the typical set, or of one mismatch sample."""
     found = {}
     for phase in PHASES:
-        name = f"tt_phase_{phase}" + (f"_sample_{sample}" if sample is not None else "")
-        run = folder / name
-        if not run.is_dir():
+        suffix = f"_sample_{sample}" if sample is not None else ""
+        name = f"tt_phase_{phase}{suffix}"
+        runs = [folder / name, folder / f"tt_phase_{phase}.0{suffix}"]
+        run = next((run for run in runs if run.is_dir()), None)
+        if run is None:
             raise recorded.RunError(f"no {name} in {recorded.shown(folder)}")
         found[phase] = codes(run)
     return found
@@ -108,19 +119,35 @@ def netlist(folder, label):
     if not folder.is_dir():
         raise recorded.RunError(f"no {label} phase folder {recorded.shown(folder)}")
     typical = gain_offset(phase_set(folder))
-    samples = [gain_offset(phase_set(folder, sample)) for sample in range(1, sample_count(folder) + 1)]
+    samples = []
+    for sample in range(1, sample_count(folder) + 1):
+        # a sample whose simulation stopped is listed as failed, never dropped
+        try:
+            samples.append(gain_offset(phase_set(folder, sample)))
+        except FailedRun as error:
+            samples.append(error)
     return typical, samples
 
 
 def summary(samples):
     """Worst gain mismatch and worst offset of either channel, each with the sample it comes from."""
-    mismatch = worst([(f"sample {number}", figures.mismatch_pct) for number, figures in enumerate(samples, 1)])
-    offset = worst([(f"sample {number}, {channel}", value) for number, figures in enumerate(samples, 1)
+    given = [(number, figures) for number, figures in enumerate(samples, 1) if isinstance(figures, Figures)]
+    if not given:
+        raise recorded.RunError("no mismatch sample gave codes")
+    mismatch = worst([(f"sample {number}", figures.mismatch_pct) for number, figures in given])
+    offset = worst([(f"sample {number}, {channel}", value) for number, figures in given
                     for channel, value in (("I", figures.offset_i), ("Q", figures.offset_q))])
     return mismatch, offset
 
 
+def counted(samples):
+    failed = sum(not isinstance(figures, Figures) for figures in samples)
+    return f"{len(samples)}, {failed} failed" if failed else str(len(samples))
+
+
 def cells(figures, kind):
+    if not isinstance(figures, Figures):
+        return ["failed", "", ""] if kind == "gain" else ["failed", ""]
     if kind == "gain":
         return [f"{figures.gain_i:.2f}", f"{figures.gain_q:.2f}", f"{figures.mismatch_pct:+.1f}"]
     return [f"{figures.offset_i:+.2f}", f"{figures.offset_q:+.2f}"]
@@ -157,8 +184,13 @@ def main(argv=None):
     for label, (typical, _) in (("schematic", schematic), ("extracted", extracted)):
         print(f"typical, {label}: gain I {typical.gain_i:.2f} Q {typical.gain_q:.2f} LSB, "
               f"mismatch {typical.mismatch_pct:+.1f} %, offset I {typical.offset_i:+.2f} Q {typical.offset_q:+.2f} LSB")
-    worst_schematic = summary(schematic[1])
-    worst_extracted = summary(extracted[1])
+    try:
+        worst_schematic = summary(schematic[1])
+        worst_extracted = summary(extracted[1])
+    except recorded.RunError as error:
+        sys.exit(f"matching: {error}")
+    failures = [f"{label} sample {number}: {figures}" for label, (_, samples) in (("schematic", schematic), ("extracted", extracted))
+                for number, figures in enumerate(samples, 1) if not isinstance(figures, Figures)]
 
     both = ("schematic", "extracted layout")
     gain_header = ["Set"] + [f"{heading}, {side}" for side in both
@@ -166,7 +198,7 @@ def main(argv=None):
     offset_header = ["Set"] + [f"{heading}, {side}" for side in both for heading in ("I offset (LSB)", "Q offset (LSB)")]
     runs = [["Schematic", arguments.schematic_run or recorded.shown(arguments.schematic)],
             ["Extracted layout", arguments.extracted_run or recorded.shown(arguments.extracted)]]
-    worst_rows = [["Samples", str(len(schematic[1])), str(len(extracted[1]))],
+    worst_rows = [["Samples", counted(schematic[1]), counted(extracted[1])],
                   ["Worst Q-to-I gain mismatch (%)", shown_worst(worst_schematic[0], "%"), shown_worst(worst_extracted[0], "%")],
                   ["Worst offset (LSB)", shown_worst(worst_schematic[1], "LSB"), shown_worst(worst_extracted[1], "LSB")]]
 
@@ -185,7 +217,7 @@ def main(argv=None):
         recorded.table("Gain", gain_header, rows(schematic, extracted, "gain")),
         recorded.table("Offset", offset_header, rows(schematic, extracted, "offset")),
         recorded.table("Worst over the samples", ["Item", "Schematic", "Extracted layout"], worst_rows),
-    ])
+    ] + (["Failed samples, whose codes are missing from the worst figures: " + "; ".join(failures) + "."] if failures else []))
     return 0
 
 

@@ -86,6 +86,18 @@ def test_reader_and_summary(tmp_path):
     assert offset == ("sample 3, I", samples[2].offset_i)
 
 
+def test_signoff_sim_folder_names_read_alike(tmp_path):
+    whole = phase_folder(tmp_path / "whole")
+    simulated = tmp_path / "simulated"
+    for run in whole.iterdir():
+        if run.name.startswith("tt_phase_"):
+            phase, _, sample = run.name[len("tt_phase_"):].partition("_")
+            target = simulated / (f"tt_phase_{phase}.0" + (f"_{sample}" if sample else ""))
+            target.parent.mkdir(exist_ok=True)
+            run.rename(target)
+    assert matching.netlist(simulated, "schematic") == matching.netlist(phase_folder(tmp_path / "again"), "schematic")
+
+
 def test_document_names_both_netlists(tmp_path):
     schematic = phase_folder(tmp_path / "schematic")
     done, out = run_script(tmp_path, schematic, schematic)
@@ -144,3 +156,25 @@ def test_broken_log_fails_the_script(tmp_path):
     assert done.returncode != 0
     assert "i_code = x1" in done.stderr
     assert not out.exists()
+
+
+def test_stopped_sample_is_listed_as_failed(tmp_path):
+    schematic = phase_folder(tmp_path / "schematic")
+    extracted = phase_folder(tmp_path / "extracted")
+    for phase in PHASES:
+        run = extracted / f"tt_phase_{phase}_sample_2"
+        (run / "post.log").unlink()
+        (run / "run.log").write_text("Error: 3.5e+172, 2 out of range for ^\n")
+    typical, samples = matching.netlist(extracted, "extracted")
+    assert isinstance(samples[1], matching.FailedRun) and isinstance(samples[2], matching.Figures)
+    done, out = run_script(tmp_path, schematic, extracted)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "3, 1 failed" in text and "extracted sample 2:" in text
+
+
+def test_sample_without_log_or_error_still_fails(tmp_path):
+    folder = phase_folder(tmp_path)
+    (folder / "tt_phase_30_sample_1" / "post.log").unlink()
+    with pytest.raises(recorded.RunError, match="no post.log in"):
+        matching.netlist(folder, "schematic")

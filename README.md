@@ -38,52 +38,59 @@ PDIN -- TIA --||--+-- VSIG ---------+-----------------+
 
 ## Results
 
-The figures below come from one whole sign-off, the test command of this README run
-by `.ci/run` on a clean clone of commit 44aa548 with an empty HOME, on the schematic
-of every block with estimated wire loads. No layout has been drawn, so no figure
-comes from an extracted netlist, and the real-number model does not exist yet. The
-phase rows are taken after the trim of kuriq/trim.toml (8.637 deg, made by `make
-trim` on commit 7681bfa, whose circuits the run's commit keeps but for comments and the full wake, which the phase runs do not use). The commits after
-it change comments, documents, the crossed-corner script and the memory bench's
-time-out only.
+The core is drawn (see Layout below), and every row of the channel is now simulated
+on its extracted netlist, capacitance only, with the schematics of the bias cell, the
+TIA and the comparator. The figures below come from one whole sign-off, the test
+command of this README run by `.ci/run` on a clean clone of commit 406bc00 with an
+empty HOME. Later commits change the powerdown bench's wait (see below), documents
+and the list of open items. The loops bench breaks the internal loops inside the
+core, where the drawn core has no port, so it runs on the schematic pieces with the
+extracted core's wire loads (`circuits/wires.sp`). Signoff's table calls every
+figure of this configuration "on the schematic", because the other blocks are
+schematics; the core in them is the extracted one.
 
-| Row | Limit | Worst, schematic | Where | Status |
+| Row | Limit | Worst, extracted core | Where | Status |
 |---|---|---|---|---|
-| Phase error, typical | at most 6 deg | 4.01 deg | tt, phase 210 | met |
-| Phase error, every corner | at most 10 deg | 7.90 deg | ff_hot, phase 210 (3.35 at ss_cold) | met |
-| Phase error, mismatch at typical (4 samples) | at most 10 deg | 6.36 deg | tt, phase 30, sample 4 | met |
-| Phase shift, 0 to 500 nA background | at most 3 deg | 0.92 deg | tt, phase 120 | met |
-| Phase shift under supply ripple | at most 4 deg | 3.12 deg | ff_hot (2.36 at tt, 1.65 at ss_cold) | met |
-| Wake-up to a settled memory sample | at most 5 us | 4.96 us | ss_cold | met, I and Q within 0.043 and 0.047 nA of an awake run |
-| Supply current with PD high | at most 100 nA | 6.5 nA | ff_hot | met |
-| Active supply current | at most 600 uA | 326 uA | tt | met |
-| TIA loop phase margin | at least 55 deg | 65.5 deg | tt, no background | met |
-| Internal loop phase margin | at least 45 deg | 52.7 deg | ff_hot, fine sampling loop | met |
-| Memory readback error | at most 0.1 % | 0.183 % | ff_hot (0.177 at ss_cold, 0.143 at tt) | missed |
-| Stretch: 5 uA background, typical | at most 10 deg | 5.77 deg | tt, phase 30 | met (gates nothing) |
-| Stretch: every corner | at most 5 deg | 7.90 deg | ff_hot, phase 210 | missed (gates nothing) |
+| Phase error, typical | at most 6 deg | 130.1 deg | tt, phase 120 (69.3, 38.0 and 13.1 deg at 30, 210 and 300) | missed |
+| Phase error, every corner | at most 10 deg | 130.1 deg | tt (93.1 at ss_cold, 89.5 at ff_hot) | missed |
+| Phase error, mismatch at typical (4 samples) | at most 10 deg | 178.6 deg | tt, phase 120, sample 3; sample 1 gave no value | missed |
+| Phase shift, 0 to 500 nA background | at most 3 deg | 0.0 deg | tt | met, with the channel itself off |
+| Phase shift under supply ripple | at most 4 deg | 18.2 deg | ff_hot (6.2 at tt, 17.1 at ss_cold) | missed |
+| Wake-up to a settled memory sample | at most 5 us | none | ss_cold | not measured: the woken memory stores 3.0 and -8.3 nA away from the awake run |
+| Supply current with PD high | at most 100 nA | 5.3 nA | ff_hot | met, in `signoff sim signoff/kuriq.toml powerdown --corner ff_hot` with the bench's wait lengthened to 12 us; in the whole sign-off the 6 us wait ended with the current still falling by 3.5 nA a microsecond, and gave no figure |
+| Active supply current | at most 600 uA | 320.6 uA | tt | met |
+| TIA loop phase margin | at least 55 deg | 65.5 deg | tt | met (schematic TIA) |
+| Internal loop phase margin | at least 45 deg | 50.2 deg | ff_hot, fine sampling loop | met (schematic pieces, extracted wire loads) |
+| Memory readback error | at most 0.1 % | 6.88 % | ss_cold (6.23 at tt, 6.03 at ff_hot) | missed |
 
-The configuration `signoff/crossed.toml` keeps four crossed corners as rows (the TIA
-at ss, 0 C with fast passives, and the fine sampling loop at three crossings), and
-passed in the same run. The planted fault, the sampling amplifier's output load
-resistor drawn four times too large, failed the loop margin row as it must. The run
-took 3729 s, while the recorded runs below shared the machine, and ended in SIGNOFF
-OPEN.
+The drawn core passes Magic's and KLayout's DRC and matches `circuits/core.sp` in
+netgen, in `signoff/core.toml`, and its planted layout fault (the MIM top-plate vias
+left out) fails LVS as it must. The two circuit faults, the sampling amplifier's
+output load resistor drawn four times too large and the TIA feedback capacitor drawn
+at a tenth of its size, fail the loop and TIA margin rows. The crossed-corner
+configuration, whose rows are the TIA and the internal loops, passed.
 
-The amplitude spans 42 to 51 LSB at tt, 46 to 54 at ss_cold and 31 to 43 at ff_hot,
-and X stays within 230 mV of VMID in every phase run. The memory bench prints the
-transconductance from VDDA to the stored current at 13 MHz as 2.0 to 2.9 nS at the
-three corners, against 8.9 nS, and X's ceiling as 1.03 V at ss_cold, 1.19 V at tt
-and 1.35 V at ff_hot. The ceiling at ss_cold lies below VMID + 300 mV, although X
-itself never comes near it.
-
-The memory readback misses in the first read of a channel after X and RAMP step,
-which has not decayed from the kick that the step gives NB through the sampling
-amplifiers' tails. It is listed in `signoff/pending` with the logic, flow and model
-rows that are not built yet, and `doc/failures.rst` records each failure met and
-each missed limit's attempts. One whole-channel phase sequence took 230 s of CPU
-time at tt on an idle machine before the ripple repair, above its budget of 3 CPU
-minutes, and the row is listed.
+On the extracted core the channel does not work. The same circuit on the schematic
+gives 2.0 to 9.5 deg at tt (the schematic runs of `doc/matching.rst`), and an earlier step of it, with 35
+kohm of fine-loop degeneration and the extracted wire loads lumped to VSS, gave 1.2
+to 5.5 deg at half the amplitude. Drawn, X carries about 80 fF of
+wiring against the 4 fF the schematic was sized with, which slowed both memory loops
+(now sped up again) and adds to the integrating capacitance, and the held gates G2
+and G3 couple to X, to the other channel's degeneration nodes and to switch lines.
+The memories then store currents 2 to 43 nA away from their targets, the Q channel
+more than the I channel. The cause is not traced further, and each missed row is in
+`signoff/pending` with its figure and, in `doc/failures.rst`, its recorded attempts.
+`doc/matching.rst` gives the I and Q gain and offset from the four phases at typical
+and in the four mismatch samples. At typical the schematic gives gains of 50.9 and
+49.2 LSB (Q 3.4 % low) and offsets of -6.5 and +5.8 LSB, and the extracted core
+gains of 22.1 and 19.5 LSB (Q 11.7 % low) and offsets of +8.8 and -29.3 LSB. Over
+the samples the extracted core's Q gain runs 8.8 to 15.1 % low and its worst offset
+is -38.3 LSB, against 2.8 % and 14.8 LSB on the schematic. One extracted sample
+stopped in ngspice and is listed as failed.
+The whole sign-off of the channel took 5171 s of its own and the whole test command
+6804 s, far above the 30 minutes aimed at, because one sequence on the extracted core
+takes about 9 CPU minutes. The drawn core's configuration now runs beside the
+channel's.
 
 ## Layout
 
@@ -94,8 +101,8 @@ channels, with the replica chain that sets M1, and the quiet rail) is drawn by
 its own guard ring, and I and Q are placed in common centroid: the mixers and the
 replica mixer, the M1 units with the replica's five, M2, M3 and the cascodes of M1,
 M2 and M3, R1 and the follower and degeneration resistors of the low-pass filters,
-and the halves of Cint and of the low-pass capacitors. Every such row has dummies at
-its ends. The low-pass followers sit in p-wells of their own over a deep n-well, as
+and the halves of Cint and of the low-pass capacitors. The transistor groups in common
+centroid have dummies at their ends, and the resistor and capacitor rows have none. The low-pass followers sit in p-wells of their own over a deep n-well, as
 their netlist bodies require. Each terminal rises on metal 2 to a metal 3 track in
 the channel above its row, and a net that leaves its row runs on a metal 4 spine
 near its pins. An I net and its Q twin take mirror tracks and spines, so their wiring
@@ -114,6 +121,9 @@ loads match. The ports are labelled on metal 4.
 simulates the extracted core with the schematics of the other blocks.
 
 ## Recorded runs
+
+The recorded runs below were made on the schematic before the core was drawn and
+before the memory loops were sped up for it, and have not been repeated since.
 
 | Run | Command | Result, schematic |
 |---|---|---|
@@ -141,6 +151,8 @@ the items listed in `signoff/pending`.
 | `make converter` | the converter run at every corner, written to `doc/converter_run.rst` |
 | `make mismatch` | 30 fixed-seed mismatch samples of phase 30 at typical, written to `doc/mismatch_run.rst` |
 | `make crossed` | each block's shortest testbench at the crossed corners of supply, temperature and process, written to `doc/corners.rst` |
+| `make matching` | I and Q gain and offset at typical and in four mismatch samples, on the schematic against the extracted core of the last `make check`, written to `doc/matching.rst` |
+| `make layout` | draws the core into `build/layout/core.gds` |
 
 The recorded runs take `WORKERS=N` for the number of simulations at once (2 by default).
 
