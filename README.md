@@ -39,15 +39,16 @@ PDIN -- TIA --||--+-- VSIG ---------+-----------------+
 ## Results
 
 The core is drawn (see Layout below), and every row of the channel is now simulated
-on its extracted netlist, capacitance only, with the schematics of the bias cell, the
-TIA and the comparator. The figures below come from one whole sign-off, the test
+on its extracted netlist, capacitance only, with the schematics of the bias cell,
+the TIA and the comparator. The figures below come from one whole sign-off, the test
 command of this README run by `.ci/run` on a clean clone of commit 406bc00 with an
-empty HOME. Later commits change the powerdown bench's wait (see below), documents
-and the list of open items. The loops bench breaks the internal loops inside the
+empty HOME. Later commits change the powerdown bench's wait (see below), run the
+drawn core's sign-off beside the channel's, and change documents and the list of
+open items. The loops bench breaks the internal loops inside the
 core, where the drawn core has no port, so it runs on the schematic pieces with the
 extracted core's wire loads (`circuits/wires.sp`). Signoff's table calls every
 figure of this configuration "on the schematic", because the other blocks are
-schematics; the core in them is the extracted one.
+schematics. The core in them is the extracted one.
 
 | Row | Limit | Worst, extracted core | Where | Status |
 |---|---|---|---|---|
@@ -71,15 +72,17 @@ at a tenth of its size, fail the loop and TIA margin rows. The crossed-corner
 configuration, whose rows are the TIA and the internal loops, passed.
 
 On the extracted core the channel does not work. The same circuit on the schematic
-gives 2.0 to 9.5 deg at tt (the schematic runs of `doc/matching.rst`), and an earlier step of it, with 35
-kohm of fine-loop degeneration and the extracted wire loads lumped to VSS, gave 1.2
-to 5.5 deg at half the amplitude. Drawn, X carries about 80 fF of
-wiring against the 4 fF the schematic was sized with, which slowed both memory loops
-(now sped up again) and adds to the integrating capacitance, and the held gates G2
-and G3 couple to X, to the other channel's degeneration nodes and to switch lines.
-The memories then store currents 2 to 43 nA away from their targets, the Q channel
-more than the I channel. The cause is not traced further, and each missed row is in
-`signoff/pending` with its figure and, in `doc/failures.rst`, its recorded attempts.
+gives 2.0 to 9.5 deg at tt (the schematic runs of `doc/matching.rst`), and an
+earlier step of it, with 35 kohm of fine-loop degeneration and the extracted wire
+loads lumped to VSS, gave 1.2 to 5.5 deg at half the amplitude. Drawn, X carries
+about 80 fF of wiring against the 4 fF the schematic was sized with, which slowed
+both memory loops (now sped up again) and adds to the integrating capacitance, and
+the held gates G2 and G3 couple to X, to the other channel's degeneration nodes and
+to switch lines. The memories then store currents 2 to 43 nA away from their
+targets, the Q channel more than the I channel. The cause is not traced further, and
+each missed row is in `signoff/pending` with its figure and, in `doc/failures.rst`,
+its recorded attempts.
+
 `doc/matching.rst` gives the I and Q gain and offset from the four phases at typical
 and in the four mismatch samples. At typical the schematic gives gains of 50.9 and
 49.2 LSB (Q 3.4 % low) and offsets of -6.5 and +5.8 LSB, and the extracted core
@@ -87,9 +90,10 @@ gains of 22.1 and 19.5 LSB (Q 11.7 % low) and offsets of +8.8 and -29.3 LSB. Ove
 the samples the extracted core's Q gain runs 8.8 to 15.1 % low and its worst offset
 is -38.3 LSB, against 2.8 % and 14.8 LSB on the schematic. One extracted sample
 stopped in ngspice and is listed as failed.
+
 The whole sign-off of the channel took 5171 s of its own and the whole test command
-6804 s, far above the 30 minutes aimed at, because one sequence on the extracted core
-takes about 9 CPU minutes. The drawn core's configuration now runs beside the
+6804 s, far above the 30 minutes aimed at, because one sequence on the extracted
+core takes about 9 CPU minutes. The drawn core's configuration now runs beside the
 channel's.
 
 ## Layout
@@ -101,12 +105,16 @@ channels, with the replica chain that sets M1, and the quiet rail) is drawn by
 its own guard ring, and I and Q are placed in common centroid: the mixers and the
 replica mixer, the M1 units with the replica's five, M2, M3 and the cascodes of M1,
 M2 and M3, R1 and the follower and degeneration resistors of the low-pass filters,
-and the halves of Cint and of the low-pass capacitors. The transistor groups in common
-centroid have dummies at their ends, and the resistor and capacitor rows have none. The low-pass followers sit in p-wells of their own over a deep n-well, as
-their netlist bodies require. Each terminal rises on metal 2 to a metal 3 track in
-the channel above its row, and a net that leaves its row runs on a metal 4 spine
-near its pins. An I net and its Q twin take mirror tracks and spines, so their wiring
-loads match. The ports are labelled on metal 4.
+and the halves of Cint and of the low-pass capacitors. The transistor groups in
+common centroid have dummies at their ends, and the resistor and capacitor rows have
+none. The low-pass followers sit in p-wells of their own over a deep n-well, as
+their netlist bodies require.
+
+Each terminal rises on metal 2 to a metal 3 track in the channel above its row, and
+a net that leaves its row runs on a metal 4 spine near its pins. An I net and its Q
+twin take mirror tracks and spines where their pins lie apart, so the integrator
+plates carry 38 and 39 fF of wiring. X carries 76 and 82 fF. The ports are labelled
+on metal 4.
 
 ![drawn core](doc/core_layout.png)
 
