@@ -172,13 +172,13 @@ vtrack track 0 pwl(0 {vdd} {t0 - 2*edge} {vdd} {t0 - edge} 0)
 * write ranges in block 0, at the close of the last fine sample of each channel
 * M2 must stay well above zero and its cascode saturated, M3 within its amplifier's range
 .param w_close={t0 + fine2_end*cycle} w_span={5*cycle}
-* M2 and M3 currents from their degeneration nodes, at the resistors' nominal 314 and 371 kohm
+* M2 and M3 currents from their degeneration nodes, at the resistors' nominal 114 and 371 kohm
 .meas tran m2_i avg v(xcore.xmemi.s2) from={w_close - w_span} to={w_close}
 .meas tran m3_i avg v(xcore.xmemi.s3) from={w_close - w_span} to={w_close}
 .meas tran m2_q avg v(xcore.xmemq.s2) from={w_close - w_span} to={w_close}
 .meas tran m3_q avg v(xcore.xmemq.s3) from={w_close - w_span} to={w_close}
-.meas tran m2_na param='1e9*m2_i/314e3'
-.meas tran m2_na param='1e9*m2_q/314e3'
+.meas tran m2_na param='1e9*m2_i/114e3'
+.meas tran m2_na param='1e9*m2_q/114e3'
 .meas tran m3_na param='1e9*m3_i/371e3'
 .meas tran m3_na param='1e9*m3_q/371e3'
 * M3 rests at about 33 nA with the amplifier balanced and spans 0 to about 90 nA
