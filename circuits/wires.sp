@@ -10,15 +10,15 @@ cramp RAMP VSS 41f
 ccmpin CMPIN VSS 12f
 cdi DI VSS 70f
 cdq DQ VSS 72f
-cxi XI VSS 76f
-cxq XQ VSS 81f
-cg2i G2I VSS 72f
-cg3i G3I VSS 76f
-cg2q G2Q VSS 78f
-cg3q G3Q VSS 78f
-cdr DR VSS 61f
-cxr XR VSS 83f
-cgm1 GM1 VSS 107f
+cxi XI VSS 87f
+cxq XQ VSS 93f
+cg2i G2I VSS 64f
+cg3i G3I VSS 69f
+cg2q G2Q VSS 70f
+cg3q G3Q VSS 73f
+cdr DR VSS 60f
+cxr XR VSS 94f
+cgm1 GM1 VSS 112f
 .ends core_wires
 
 * nets between the blocks of the channel

@@ -402,6 +402,29 @@ Powerdown current still falling on the extracted core
    the current is 5.3 nA and falls by 0.4 nA a microsecond (``signoff sim
    signoff/kuriq.toml powerdown --corner ff_hot``).
 
+Fine write loop slowed by the drawn wiring inside it
+   The loops bench lumps the extracted wire loads of the core's ports and held
+   gates to VSS, so the drawn wiring inside the fine write loop was never
+   simulated. Broken at the sampling amplifier's gate on the extracted core
+   (``signoff sim signoff/kuriq.toml fine_loop --corner tt,ss_cold,ff_hot``), the
+   loop kept 33.3 deg at ff_hot, 38.0 at tt and 41.2 at ss_cold against 45, and a
+   2 nA step into X during the fine write overshot by 26 % at ff_hot. M3's cascode
+   node carried 25 fF of wiring and the cascode's own L=2 gate, which put its pole
+   near 3 MHz, and G3 carried 76 to 88 fF, most of it tracks drawn as long as the
+   other channel's twin because M3 sat at one end of its row. Scaling each net's
+   extracted capacitance in turn (at ff_hot) gave about 9 deg for the cascode
+   node, 4 deg for half of G3's wiring, 1.4 deg for half of the amplifier output's
+   and nothing for M3's source node.
+
+   1. Each half of M3 drawn in one diffusion with its cascode, the cascode at
+      L=0.5: 44.5 deg at ff_hot (Q 45.9), 48.1 at tt, 50.7 at ss_cold.
+   2. M3 and its cascode moved to the middle of their row, so G3's tracks and
+      spines shrink to 69 to 73 fF: 52.0 deg at ff_hot, 55.5 at tt and 57.9 at
+      ss_cold. Met. X took 11 fF more, 87 and 93 fF, and XI and XQ ran on
+      neighbouring tracks with 4.3 fF between them. Twin signals on tracks of
+      their own now get another signal's track between them, which leaves 1.5 fF.
+      The step overshoots by 17 % at ff_hot.
+
 Missed limits
 -------------
 

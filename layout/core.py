@@ -116,6 +116,30 @@ class Drawing:
                 self.square("mcon", cx, cy, 0.17)
 
 
+def contact_column(draw, cx, y, width):
+    """A source or drain strip's contacts, local interconnect and metal 1 contacts."""
+    count = max(1, int((width - 0.16 - 0.17) / 0.34) + 1)
+    span = (count - 1) * 0.34
+    for k in range(count):
+        draw.square("licon", cx, y + width / 2 - span / 2 + k * 0.34, 0.17)
+    draw.box("li", cx - 0.085, y, cx + 0.085, y + width)
+    count = max(1, int((width - 0.12 - 0.17) / 0.36) + 1)
+    span = (count - 1) * 0.36
+    for k in range(count):
+        draw.square("mcon", cx, y + width / 2 - span / 2 + k * 0.36, 0.17)
+
+
+def gate_contact(draw, x, y):
+    """A poly pad contacted up to metal 2."""
+    draw.box("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    draw.square("licon", x, y, 0.17)
+    draw.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    draw.box("li", x - 0.085, y - 0.185, x + 0.085, y + 0.185)
+    draw.square("mcon", x, y, 0.17)
+    draw.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    draw.via1(x, y)
+
+
 def mos(draw, x, y, kind, width, length, fingers, nets):
     """One transistor with shared diffusion; returns pins (x, y, net) and its extent."""
     drain, gate, source = nets
@@ -128,15 +152,7 @@ def mos(draw, x, y, kind, width, length, fingers, nets):
     pins = []
     for strip in range(fingers + 1):
         cx = x + 0.145 + strip * pitch
-        count = max(1, int((width - 0.16 - 0.17) / 0.34) + 1)
-        span = (count - 1) * 0.34
-        for k in range(count):
-            draw.square("licon", cx, y + width / 2 - span / 2 + k * 0.34, 0.17)
-        draw.box("li", cx - 0.085, y, cx + 0.085, top)
-        count = max(1, int((width - 0.12 - 0.17) / 0.36) + 1)
-        span = (count - 1) * 0.36
-        for k in range(count):
-            draw.square("mcon", cx, y + width / 2 - span / 2 + k * 0.36, 0.17)
+        contact_column(draw, cx, y, width)
         if fingers == 1:
             draw.box("met1", cx - 0.13, y, cx + 0.13, top)
             draw.via1(cx, top - 0.16)
@@ -159,19 +175,46 @@ def mos(draw, x, y, kind, width, length, fingers, nets):
         draw.box("poly", gx, y - 0.13, gx + length, top + 0.45)
     gate_x = right + 0.3
     draw.box("poly", x + 0.29, top + 0.12, gate_x + 0.165, top + 0.45)
-    draw.box("poly", gate_x - 0.165, top + 0.12, gate_x + 0.165, top + 0.45)
-    draw.square("licon", gate_x, top + 0.285, 0.17)
-    draw.box("npc", gate_x - 0.185, top + 0.1, gate_x + 0.185, top + 0.47)
-    draw.box("li", gate_x - 0.085, top + 0.1, gate_x + 0.085, top + 0.47)
-    draw.square("mcon", gate_x, top + 0.285, 0.17)
-    draw.box("met1", gate_x - 0.16, top + 0.125, gate_x + 0.16, top + 0.445)
-    draw.via1(gate_x, top + 0.285)
+    gate_contact(draw, gate_x, top + 0.285)
     pins.append((gate_x, top + 0.285, gate))
     if kind == "nlvt":
         draw.box("lvtn", x + 0.29 - 0.18, y - 0.31, right - 0.29 + 0.18, top + 0.18)
     if fingers > 1:
         return pins, (x - 0.125, y - 0.62, gate_x + 0.185, top + 1.0)
     return pins, (x - 0.125, y - 0.13, gate_x + 0.185, top + 0.47)
+
+
+def stack(draw, x, y, kind, width, lengths, nets):
+    """Two transistors in series in one diffusion, the node between them uncontacted: the lower
+    one's gate is taken out below the diffusion on the left, the upper one's above it on the right."""
+    source, lower_gate, upper_gate, drain = nets
+    lower, upper = lengths
+    gap = 0.21
+    lower_x = x + 0.29
+    upper_x = lower_x + lower + gap
+    right = upper_x + upper + 0.29
+    top = y + width
+    draw.box("diff", x, y, right, top)
+    implant = "psdm" if kind == "p" else "nsdm"
+    draw.box(implant, x - 0.125, y - 0.125, right + 0.125, top + 0.125)
+    pins = []
+    for cx, net in ((x + 0.145, source), (right - 0.145, drain)):
+        contact_column(draw, cx, y, width)
+        draw.box("met1", cx - 0.13, y, cx + 0.13, top)
+        draw.via1(cx, top - 0.16)
+        pins.append((cx, top - 0.16, net))
+
+    lower_gate_x, upper_gate_x = x - 0.35, right + 0.3
+    draw.box("poly", lower_x, y - 0.45, lower_x + lower, top + 0.13)
+    draw.box("poly", lower_gate_x, y - 0.45, lower_x + lower, y - 0.12)
+    gate_contact(draw, lower_gate_x, y - 0.285)
+    draw.box("poly", upper_x, y - 0.13, upper_x + upper, top + 0.45)
+    draw.box("poly", upper_x, top + 0.12, upper_gate_x, top + 0.45)
+    gate_contact(draw, upper_gate_x, top + 0.285)
+    pins += [(lower_gate_x, y - 0.285, lower_gate), (upper_gate_x, top + 0.285, upper_gate)]
+    if kind == "nlvt":
+        draw.box("lvtn", x + 0.29 - 0.18, y - 0.31, right - 0.29 + 0.18, top + 0.18)
+    return pins, (lower_gate_x - 0.185, y - 0.47, upper_gate_x + 0.185, top + 0.47)
 
 
 RESISTORS = {
@@ -270,6 +313,10 @@ def part(name, index=0, parts=1, fingers=None):
     return {"device": name, "part": index, "parts": parts, "fingers": fingers}
 
 
+def stacked(lower, upper):
+    return {"stack": (lower, upper)}
+
+
 def centroid(names, parts, **options):
     """Halves of each device mirrored about the middle: A B C C B A."""
     return ([part(name, 0, parts, **options) for name in names]
@@ -316,12 +363,12 @@ ROWS = [
     [("n", "VSS", [part(name) for name in channels(
         "mem", "xwfn", "xwfm", "xsfm", "xdfn", "xwpn", "xwcp", "xwcn", "xdcn")]
       + [part("xrep.xwt"), part("xrep.xdt")])],
-    [("n", "VSS", [dummy(0.5, 2)] + centroid(["xmemi.xm3k", "xmemq.xm3k"], 2)
-      + [dummy(0.5, 2), dummy(4, 8)] + centroid(["xmemi.xm1k", "xmemq.xm1k", "xrep.xk"], 2)
-      + [dummy(4, 8), dummy(2, 3)] + centroid(["xmemi.xm2k", "xmemq.xm2k"], 2)
-      + [dummy(2, 3), dummy(0.5, 0.5)] + centroid(["xmemi.xm3", "xmemq.xm3"], 2)
-      + [dummy(0.5, 0.5), dummy(0.42, 8)] + centroid(["xmemi.xm2", "xmemq.xm2"], 2)
-      + [dummy(0.42, 8)])],
+    [("n", "VSS", [dummy(0.42, 8)] + centroid(["xmemi.xm2", "xmemq.xm2"], 2)
+      + [dummy(0.42, 8), dummy(2, 3)] + centroid(["xmemi.xm2k", "xmemq.xm2k"], 2)
+      + [dummy(2, 3), dummy(0.5, 1.21)]
+      + [stacked(f"xmem{c}.xm3{half}", f"xmem{c}.xm3k{half}") for c, half in (("i", "a"), ("q", "a"), ("q", "b"), ("i", "b"))]
+      + [dummy(0.5, 1.21), dummy(4, 8)] + centroid(["xmemi.xm1k", "xmemq.xm1k", "xrep.xk"], 2)
+      + [dummy(4, 8)])],
     [("p", "xlpi.pd", [part("xlpi.xcas")]),
      ("p", "xlpr.pd", [part("xlpr.xcas")]),
      ("p", "VDDA", [part(name) for name in channels(
@@ -354,6 +401,13 @@ def draw_item(draw, x, y, item, devices, body):
         width, length, fingers = item["dummy"]
         kind = "p" if body != "VSS" and body is not None else "n"
         return mos(draw, x, y, kind, width, length, fingers, (body, body, body))
+    if "stack" in item:
+        lower, upper = (devices[name] for name in item["stack"])
+        if (lower["model"] != upper["model"] or lower["params"]["w"] != upper["params"]["w"]
+                or lower["nets"][0] != upper["nets"][2]):
+            raise ValueError(f"{' and '.join(item['stack'])} are no series pair of one width")
+        return stack(draw, x, y, MOS[lower["model"]], lower["params"]["w"], (lower["params"]["l"], upper["params"]["l"]),
+                     (lower["nets"][2], lower["nets"][1], upper["nets"][1], upper["nets"][0]))
     name = item["device"]
     device = devices[name]
     model, nets, params = device["model"], device["nets"], device["params"]
@@ -472,9 +526,21 @@ def assign_tracks(pins, mirrored):
 
     order, index = {}, 0
     # signals take the lowest tracks, so the metal 2 risers of a switch's two sides stay short
-    for net in sorted(xs, key=lambda net: (-kind(net), min(xs[net]))):
+    queue = sorted(xs, key=lambda net: (-kind(net), min(xs[net])))
+    previous = None
+    while queue:
+        net = queue.pop(0)
         if net in order:
             continue
+        # twins on tracks of their own get another signal between them, so I and Q do not couple
+        if previous is not None and net == counterpart(previous) and kind(net) == 2:
+            between = next((other for other in queue if other not in order and kind(other) == 2
+                            and other != counterpart(net)), None)
+            if between is not None:
+                queue.remove(between)
+                queue.insert(0, net)
+                net = between
+        previous = net
         order[net] = index
         twin = counterpart(net)
         if (twin in xs and twin not in order and max(xs[net]) + 0.64 <= min(xs[twin])
@@ -549,6 +615,7 @@ def build(devices):
         obstacles += row_obstacles
         for kind, body, items in row:
             placed += [item["device"] for item in items if "device" in item]
+            placed += [name for item in items if "stack" in item for name in item["stack"]]
         order = assign_tracks(pins, mirrored)
         base = top + 1.5
         tracks = {net: base + index * TRACK_PITCH for net, index in order.items()}

@@ -105,7 +105,9 @@ channels, with the replica chain that sets M1, and the quiet rail) is drawn by
 its own guard ring, and I and Q are placed in common centroid: the mixers and the
 replica mixer, the M1 units with the replica's five, M2, M3 and the cascodes of M1,
 M2 and M3, R1 and the follower and degeneration resistors of the low-pass filters,
-and the halves of Cint and of the low-pass capacitors. The transistor groups in
+and the halves of Cint and of the low-pass capacitors. Each half of M3 is drawn in
+one diffusion with its cascode, so the node between them carries no wiring, and the
+pairs sit in the middle of their row, near the spines of G3. The transistor groups in
 common centroid have dummies at their ends, and the resistor and capacitor rows have
 none. The low-pass followers sit in p-wells of their own over a deep n-well, as
 their netlist bodies require.
@@ -113,8 +115,9 @@ their netlist bodies require.
 Each terminal rises on metal 2 to a metal 3 track in the channel above its row, and
 a net that leaves its row runs on a metal 4 spine near its pins. An I net and its Q
 twin take mirror tracks and spines where their pins lie apart, so the integrator
-plates carry 38 and 39 fF of wiring. X carries 76 and 82 fF. The ports are labelled
-on metal 4.
+plates carry 38 and 39 fF of wiring. Where twins take tracks of their own in one
+row, another signal's track runs between them. X carries 87 and 93 fF. The ports
+are labelled on metal 4.
 
 ![drawn core](doc/core_layout.png)
 
