@@ -8,10 +8,11 @@ measurements.
 
 The photodiode current is converted by a transimpedance amplifier and AC coupled
 onto the common gate of two subthreshold single-MOS mixers, whose sources carry the
-20 MHz sine and cosine references. Each mixer current is filtered by a
-source-follower RC low-pass and meets a three-branch current memory at the
-integrator node X. Before the emitter fires, the memories store the mixer current,
-which holds the background and clock-squared terms, so that only the term in
+20 MHz sine and cosine references (CLK1 and CLK2, each 40 mV in amplitude on a DC
+level of 0.4 V). Each mixer current is filtered by a source-follower RC low-pass and
+meets a three-branch current memory at the integrator node X. Before the emitter
+fires, the memories store the mixer current, which holds the background and
+clock-squared terms, so that only the term in
 cos(phi) or sin(phi) is integrated on a MIM capacitor. In each memory, M1 mirrors
 four fifths of a replica mixer and low-pass and is held from the end of the wake
 step, M2 is written diode-connected through its cascode, and M3 is written by a
