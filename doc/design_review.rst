@@ -351,9 +351,7 @@ named.
      - ``memory`` on the extracted core (``signoff/core.toml`` and the channel's
        row, listed).
    * - 31
-     - Drawn wiring inside the fine write loop (M3's cascode node, G3, the
-       amplifier output) left it 33 deg of margin at ff_hot.
+     - Drawn wiring inside the fine write loop left it 33 deg of margin at ff_hot.
      - degrades
-     - M3 shares its cascode's diffusion, the cascode is L=0.5, and both sit
-       mid-row.
-     - ``fine_loop`` on the extracted core: 52.0 deg at ff_hot.
+     - M3 shares its cascode's diffusion, the cascode is L=0.5, both mid-row.
+     - ``fine_loop``, extracted: 51.1 deg at ff_hot.

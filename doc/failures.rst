@@ -407,23 +407,26 @@ Fine write loop slowed by the drawn wiring inside it
    gates to VSS, so the drawn wiring inside the fine write loop was never
    simulated. Broken at the sampling amplifier's gate on the extracted core
    (``signoff sim signoff/kuriq.toml fine_loop --corner tt,ss_cold,ff_hot``), the
-   loop kept 33.3 deg at ff_hot, 38.0 at tt and 41.2 at ss_cold against 45, and a
-   2 nA step into X during the fine write overshot by 26 % at ff_hot. M3's cascode
-   node carried 25 fF of wiring and the cascode's own L=2 gate, which put its pole
-   near 3 MHz, and G3 carried 76 to 88 fF, most of it tracks drawn as long as the
-   other channel's twin because M3 sat at one end of its row. Scaling each net's
-   extracted capacitance in turn (at ff_hot) gave about 9 deg for the cascode
-   node, 4 deg for half of G3's wiring, 1.4 deg for half of the amplifier output's
-   and nothing for M3's source node.
+   loop kept 33.3 deg at ff_hot, 38.0 at tt and 41.2 at ss_cold against 45. In a
+   transient of the same deck, G3 answered a 2 nA step into X with 26 % of
+   overshoot at ff_hot. M3's cascode node carried 25 fF of wiring and the cascode's
+   own L=2 gate, which put its pole near 3 MHz, and G3 carried 76 to 88 fF, most of
+   it tracks drawn as long as the other channel's twin because M3 sat at one end of
+   its row. Scaling each net's extracted capacitance in turn (at ff_hot) gave about
+   9 deg for the cascode node, 4 deg for half of G3's wiring, 1.4 deg for half of
+   the amplifier output's and nothing for M3's source node.
 
    1. Each half of M3 drawn in one diffusion with its cascode, the cascode at
       L=0.5: 44.5 deg at ff_hot (Q 45.9), 48.1 at tt, 50.7 at ss_cold.
    2. M3 and its cascode moved to the middle of their row, so G3's tracks and
       spines shrink to 69 to 73 fF: 52.0 deg at ff_hot, 55.5 at tt and 57.9 at
-      ss_cold. Met. X took 11 fF more, 87 and 93 fF, and XI and XQ ran on
-      neighbouring tracks with 4.3 fF between them. Twin signals on tracks of
-      their own now get another signal's track between them, which leaves 1.5 fF.
-      The step overshoots by 17 % at ff_hot.
+      ss_cold. Met, but X took 11 fF more, 87 and 93 fF, and XI and XQ ran on
+      neighbouring tracks with 4.3 fF between them.
+   3. Twin signals on tracks of their own get another signal's track between
+      them, which leaves 1.5 fF between XI and XQ: 51.1 deg at ff_hot (I), 54.7
+      at tt and 57.1 at ss_cold, in the channel's sign-off of commit ba1472a.
+      Met. G3 answers the step with 18 % of overshoot at ff_hot and settles
+      within 10 % in 470 to 560 ns over the three corners.
 
 Missed limits
 -------------
@@ -474,7 +477,12 @@ Phase error at typical, at most 6 deg (extracted core)
    4. The fine-loop degeneration at 55 kohm for the loop margin with the extracted
       loads, in the whole sign-off run on commit 406bc00: 69.3, 130.1, 38.0 and
       13.1 deg at 30, 120, 210 and 300 deg, with gains of 22 and 19.5 LSB and
-      offsets of +8.8 (I) and -29.3 LSB (Q). The row stays open.
+      offsets of +8.8 (I) and -29.3 LSB (Q).
+   5. M3 stacked on an L=0.5 cascode in mid-row for the fine loop's margin (see
+      "Fine write loop slowed by the drawn wiring inside it"), in the channel's
+      sign-off of commit ba1472a: 59.4, 173.4, 56.8 and 0.9 deg, with gains of
+      19.6 and 18.4 LSB and offsets of +20.5 (I) and -28.0 LSB (Q). The same
+      circuit on the schematic gives 0.4 to 4.9 deg. The row stays open.
 
 Memory readback error, at most 0.1 % (schematic)
    Met at 0.044 % by the first memory, driven without the rest of the channel.
@@ -516,6 +524,11 @@ Memory readback error, at most 0.1 % (extracted core)
    3. The fine-loop degeneration at 55 kohm for the loop margin with the extracted
       loads, in the whole sign-off run: 6.88 % at ss_cold, 6.23 % at tt and 6.03 %
       at ff_hot, with Q reading 28 to 43 nA off at VMID.
+   4. M3 stacked on an L=0.5 cascode in mid-row, in the channel's sign-off of
+      commit ba1472a: 7.75 % at ff_hot, 7.17 % at tt and 7.12 % at ss_cold, with I
+      reading 10 to 37 nA and Q 30 to 60 nA off at VMID. At ff_hot the Q memory's
+      M3 is cut off at the close of its last fine write, with its source 0.5 mV
+      under VSS.
 
 Phase shift under supply ripple, at most 4 deg (schematic)
    13.0 deg at ff_hot, 8.3 deg at tt and 5.5 deg at ss_cold in the whole

@@ -39,63 +39,64 @@ PDIN -- TIA --||--+-- VSIG ---------+-----------------+
 
 ## Results
 
-The core is drawn (see Layout below), and every row of the channel is now simulated
-on its extracted netlist, capacitance only, with the schematics of the bias cell,
-the TIA and the comparator. The figures below come from one whole sign-off, the test
-command of this README run by `.ci/run` on a clean clone of commit 406bc00 with an
-empty HOME. Later commits change the powerdown bench's wait (see below), run the
-drawn core's sign-off beside the channel's, and change documents and the list of
-open items. The loops bench breaks the internal loops inside the
-core, where the drawn core has no port, so it runs on the schematic pieces with the
-extracted core's wire loads (`circuits/wires.sp`). Signoff's table calls every
-figure of this configuration "on the schematic", because the other blocks are
-schematics. The core in them is the extracted one.
+The core is drawn (see Layout below), and every row of the channel is simulated on
+its extracted netlist, capacitance only, with the schematics of the bias cell, the
+TIA and the comparator. The figures below come from the whole sign-off of
+`signoff/kuriq.toml` and `signoff/core.toml` (`signoff run`) on a clean clone of
+commit ba1472a. Later commits change only documents, comments and the list of open
+items. The fine loop bench breaks each memory's fine write loop inside the extracted
+core, in a copy of its netlist whose sampling amplifier gates are taken off X. The loops
+bench breaks the other internal loops, where the drawn core has no port, so it runs
+on the schematic pieces with the extracted core's wire loads (`circuits/wires.sp`).
+Signoff's table calls every figure of this configuration "on the schematic",
+because the other blocks are schematics. The core in them is the extracted one.
 
 | Row | Limit | Worst, extracted core | Where | Status |
 |---|---|---|---|---|
-| Phase error, typical | at most 6 deg | 130.1 deg | tt, phase 120 (69.3, 38.0 and 13.1 deg at 30, 210 and 300) | missed |
-| Phase error, every corner | at most 10 deg | 130.1 deg | tt (93.1 at ss_cold, 89.5 at ff_hot) | missed |
-| Phase error, mismatch at typical (4 samples) | at most 10 deg | 178.6 deg | tt, phase 120, sample 3; sample 1 gave no value | missed |
+| Phase error, typical | at most 6 deg | 173.4 deg | tt, phase 120 (59.4, 56.8 and 0.9 deg at 30, 210 and 300) | missed |
+| Phase error, every corner | at most 10 deg | 173.4 deg | tt (141.4 at ss_cold, 150.3 at ff_hot) | missed |
+| Phase error, mismatch at typical (4 samples) | at most 10 deg | 166.1 deg | tt, phase 120, sample 2; samples 1 and 4 gave no value | missed |
 | Phase shift, 0 to 500 nA background | at most 3 deg | 0.0 deg | tt | met, with the channel itself off |
-| Phase shift under supply ripple | at most 4 deg | 18.2 deg | ff_hot (6.2 at tt, 17.1 at ss_cold) | missed |
-| Wake-up to a settled memory sample | at most 5 us | none | ss_cold | not measured: the woken memory stores 3.0 and -8.3 nA away from the awake run |
-| Supply current with PD high | at most 100 nA | 5.3 nA | ff_hot | met, in `signoff sim signoff/kuriq.toml powerdown --corner ff_hot` with the bench's wait lengthened to 12 us; in the whole sign-off the 6 us wait ended with the current still falling by 3.5 nA a microsecond, and gave no figure |
-| Active supply current | at most 600 uA | 320.6 uA | tt | met |
+| Phase shift under supply ripple | at most 4 deg | 13.6 deg | ss_cold (3.5 at tt, 6.9 at ff_hot) | missed |
+| Wake-up to a settled memory sample | at most 5 us | none | ss_cold | missed: the woken memory stores -0.04 and -4.47 nA away from the awake run against 0.1 nA |
+| Supply current with PD high | at most 100 nA | 5.3 nA | ff_hot | met |
+| Active supply current | at most 600 uA | 320.4 uA | tt | met |
 | TIA loop phase margin | at least 55 deg | 65.5 deg | tt | met (schematic TIA) |
-| Internal loop phase margin | at least 45 deg | 50.2 deg | ff_hot, fine sampling loop | met (schematic pieces, extracted wire loads) |
-| Memory readback error | at most 0.1 % | 6.88 % | ss_cold (6.23 at tt, 6.03 at ff_hot) | missed |
+| Internal loop phase margin | at least 45 deg | 52.4 deg | ff_hot, fine write loop | met (schematic pieces, extracted wire loads) |
+| Fine write loop phase margin, drawn core | at least 45 deg | 51.1 deg | ff_hot, I channel (54.7 at tt, 57.1 at ss_cold) | met |
+| Memory readback error | at most 0.1 % | 7.75 % | ff_hot (7.17 at tt, 7.12 at ss_cold) | missed |
+
+The fine write loop crosses over at 0.9 to 1.2 MHz. Each half of M3 is drawn in one
+diffusion with its cascode, near the middle of its row, so that neither the cascode
+node nor G3 carries long wiring inside the loop.
 
 The drawn core passes Magic's and KLayout's DRC and matches `circuits/core.sp` in
 netgen, in `signoff/core.toml`, and its planted layout fault (the MIM top-plate vias
 left out) fails LVS as it must. The two circuit faults, the sampling amplifier's
 output load resistor drawn four times too large and the TIA feedback capacitor drawn
-at a tenth of its size, fail the loop and TIA margin rows. The crossed-corner
-configuration, whose rows are the TIA and the internal loops, passed.
+at a tenth of its size, fail the loop and TIA margin rows.
 
 On the extracted core the channel does not work. The same circuit on the schematic
-gives 2.0 to 9.5 deg at tt (the schematic runs of `doc/matching.rst`), and an
-earlier step of it, with 35 kohm of fine-loop degeneration and the extracted wire
-loads lumped to VSS, gave 1.2 to 5.5 deg at half the amplitude. Drawn, X carries
-about 80 fF of wiring against the 4 fF the schematic was sized with, which slowed
-both memory loops (now sped up again) and adds to the integrating capacitance, and
-the held gates G2 and G3 couple to X, to the other channel's degeneration nodes and
-to switch lines. The memories then store currents 2 to 43 nA away from their
-targets, the Q channel more than the I channel. The cause is not traced further, and
+gives 0.4 to 4.9 deg at tt (the schematic runs of `doc/matching.rst`). Drawn, X
+carries 87 and 93 fF of wiring against the 4 fF the schematic was sized with, which
+adds to the integrating capacitance, and the held gates G2 and G3 couple to X, to
+the other channel's degeneration nodes and to switch lines. The memories then store
+currents 10 to 60 nA away from their targets, the Q channel more than the I channel,
+and at ff_hot the Q memory's M3 is cut off. The cause is not traced further, and
 each missed row is in `signoff/pending` with its figure and, in `doc/failures.rst`,
 its recorded attempts.
 
 `doc/matching.rst` gives the I and Q gain and offset from the four phases at typical
 and in the four mismatch samples. At typical the schematic gives gains of 50.9 and
-49.2 LSB (Q 3.4 % low) and offsets of -6.5 and +5.8 LSB, and the extracted core
-gains of 22.1 and 19.5 LSB (Q 11.7 % low) and offsets of +8.8 and -29.3 LSB. Over
-the samples the extracted core's Q gain runs 8.8 to 15.1 % low and its worst offset
-is -38.3 LSB, against 2.8 % and 14.8 LSB on the schematic. One extracted sample
-stopped in ngspice and is listed as failed.
+49.2 LSB (Q 3.4 % low) and offsets of -3.5 and +3.3 LSB, and the extracted core
+gains of 19.6 and 18.4 LSB (Q 5.7 % low) and offsets of +20.5 and -28.0 LSB. Over
+the samples the extracted core's Q gain runs 8.0 to 13.9 % low and its worst offset
+is -29.3 LSB, against 3.5 % and 7.8 LSB on the schematic. Two extracted samples
+stopped in ngspice and are listed as failed.
 
-The whole sign-off of the channel took 5171 s of its own and the whole test command
-6804 s, far above the 30 minutes aimed at, because one sequence on the extracted
-core takes about 9 CPU minutes. The drawn core's configuration now runs beside the
-channel's.
+The whole sign-off of the channel took 3839 s, with the drawn core's configuration
+beside it, far above the 30 minutes aimed at, because one sequence on the extracted
+core takes about 9 CPU minutes.
 
 ## Layout
 
@@ -177,7 +178,7 @@ The recorded runs take `WORKERS=N` for the number of simulations at once (2 by d
 | `circuits/` | one SPICE subcircuit a block (the replica chain of the memories in `replica.sp`), the channel top `kuriq.sp` and the estimated wire loads |
 | `rtl/` | the sequencer, its package and the cosimulation wrapper |
 | `benches/` | ngspice decks, one for each bench of the sign-off, and the generated timing include |
-| `kuriq/` | the measurement code and the trim constant |
+| `kuriq/` | the measurement code, the commands of the channel and fine-loop benches, and the trim constant |
 | `scripts/` | gm/ID tables, the timing include, the trim search, the recorded runs and the crossed-corner runs |
 | `layout/` | the script that draws the core and the one that plots it |
 | `signoff/` | the locked limits, the configurations of the channel, the crossed corners and the drawn core, and the list of open items |
