@@ -95,8 +95,11 @@ is -29.3 LSB, against 3.5 % and 7.8 LSB on the schematic. Two extracted samples
 stopped in ngspice and are listed as failed.
 
 The whole sign-off of the channel took 3839 s, with the drawn core's configuration
-beside it, far above the 30 minutes aimed at, because one sequence on the extracted
-core takes about 9 CPU minutes.
+beside it, and the whole test command, run by `.ci/run` on a clean clone of commit
+8d3c4f1 with an empty HOME, 3375 s. Both are far above the 30 minutes aimed at,
+because one sequence on the extracted core takes about 9 CPU minutes. In that run the
+channel's figures equal those above, and the crossed-corner configuration, whose rows
+are the TIA and the internal loops, passed.
 
 ## Layout
 
